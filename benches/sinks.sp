@@ -1,0 +1,272 @@
+opabias sinks bench: buffer and sinks, ideal 10.5 uA into ITRIM, REXT 100 kOhm, columns at 1.0 V
+* Figures: irext_ua, icol_ua (COL0), vbn_v, vcn_v, ratio_err_pct = (I(REXT)/ITRIM - 1) x 100,
+* compliance_v (COL0 drain swept down from 1.0 V: where its current is 1 % below its value
+* at 1.0 V), margin_mv (least |vds| - vdsat over the buffer's and the sinks' MOS, at the
+* operating point with the columns at 1.0 V; XVB, the VCN generator's linear-region
+* device, is left out by design).
+.include ../blocks/opabias_buf.sp
+.include ../blocks/opabias_sinks.sp
+.include ../benches/vbp_emul.sp
+
+Vdd vdd 0 {vdd}
+Xvbp vdd 0 vbp vbp_emul
+Itrim vdd itrim 10.5u
+Xbuf vdd 0 vbnm vbn vbn vbp opabias_buf
+Xs vdd 0 itrim vbnm vbn vcn col0 col col col col col col col rext opabias_sinks
+Vc0 col0 0 1.0
+Vc col 0 1.0
+Rext rext 0 100k
+
+.control
+op
+let irext = v(rext)/100k
+let icol = -i(vc0)
+let ua = 1e6
+let irext_ua = irext*ua
+let icol_ua = icol*ua
+let vbn_v = v(vbn)
+let vcn_v = v(vcn)
+let ratio_err_pct = (irext/10.5e-6 - 1)*100
+echo "irext_ua = $&irext_ua"
+echo "icol_ua = $&icol_ua"
+echo "vbn_v = $&vbn_v"
+echo "vcn_v = $&vcn_v"
+echo "ratio_err_pct = $&ratio_err_pct"
+let mmin = 10
+set mdev = none
+let mg = abs(@m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xpb"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xpb
+end
+let mg = abs(@m.xbuf.xnb.msky130_fd_pr__nfet_01v8[vds]) - @m.xbuf.xnb.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xbuf.xnb"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xnb
+end
+let mg = abs(@m.xbuf.xnt.msky130_fd_pr__nfet_01v8[vds]) - @m.xbuf.xnt.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xbuf.xnt"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xnt
+end
+let mg = abs(@m.xbuf.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xbuf.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xn1"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xn1
+end
+let mg = abs(@m.xbuf.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xbuf.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xn2"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xn2
+end
+let mg = abs(@m.xbuf.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xp1"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xp1
+end
+let mg = abs(@m.xbuf.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xp2"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xp2
+end
+let mg = abs(@m.xbuf.xp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xp6.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xp6"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xp6
+end
+let mg = abs(@m.xbuf.xn6.msky130_fd_pr__nfet_01v8[vds]) - @m.xbuf.xn6.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xbuf.xn6"
+if mg < mmin
+  let mmin = mg
+  set mdev = xbuf.xn6
+end
+let mg = abs(@m.xs.xmc.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xmc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xmc"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xmc
+end
+let mg = abs(@m.xs.xms.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xms.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xms"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xms
+end
+let mg = abs(@m.xs.xvn.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xvn.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xvn"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xvn
+end
+let mg = abs(@m.xs.xvp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xs.xvp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xvp1"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xvp1
+end
+let mg = abs(@m.xs.xvp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xs.xvp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xvp2"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xvp2
+end
+let mg = abs(@m.xs.xvt.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xvt.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xvt"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xvt
+end
+let mg = abs(@m.xs.xrc.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xrc.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xrc"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xrc
+end
+let mg = abs(@m.xs.xrs.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xrs.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xrs"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xrs
+end
+let mg = abs(@m.xs.xpd.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xs.xpd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xpd"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xpd
+end
+let mg = abs(@m.xs.xpcd.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xs.xpcd.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xpcd"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xpcd
+end
+let mg = abs(@m.xs.xpo.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xs.xpo.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xpo"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xpo
+end
+let mg = abs(@m.xs.xpco.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xs.xpco.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xpco"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xpco
+end
+let mg = abs(@m.xs.xc0c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc0c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc0c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc0c
+end
+let mg = abs(@m.xs.xc0s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc0s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc0s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc0s
+end
+let mg = abs(@m.xs.xc1c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc1c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc1c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc1c
+end
+let mg = abs(@m.xs.xc1s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc1s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc1s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc1s
+end
+let mg = abs(@m.xs.xc2c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc2c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc2c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc2c
+end
+let mg = abs(@m.xs.xc2s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc2s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc2s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc2s
+end
+let mg = abs(@m.xs.xc3c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc3c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc3c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc3c
+end
+let mg = abs(@m.xs.xc3s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc3s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc3s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc3s
+end
+let mg = abs(@m.xs.xc4c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc4c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc4c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc4c
+end
+let mg = abs(@m.xs.xc4s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc4s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc4s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc4s
+end
+let mg = abs(@m.xs.xc5c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc5c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc5c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc5c
+end
+let mg = abs(@m.xs.xc5s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc5s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc5s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc5s
+end
+let mg = abs(@m.xs.xc6c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc6c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc6c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc6c
+end
+let mg = abs(@m.xs.xc6s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc6s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc6s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc6s
+end
+let mg = abs(@m.xs.xc7c.msky130_fd_pr__nfet_01v8_lvt[vds]) - @m.xs.xc7c.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "margin $&mg xs.xc7c"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc7c
+end
+let mg = abs(@m.xs.xc7s.msky130_fd_pr__nfet_01v8[vds]) - @m.xs.xc7s.msky130_fd_pr__nfet_01v8[vdsat]
+echo "margin $&mg xs.xc7s"
+if mg < mmin
+  let mmin = mg
+  set mdev = xs.xc7s
+end
+let margin_mv = mmin*1000
+echo "margin_mv = $&margin_mv"
+echo "least margin device: $mdev"
+dc Vc0 1.0 0.05 -0.0025
+let ic = -i(vc0)
+let isat = ic[0]
+let tgt = 0.99*isat
+meas dc compliance_v when ic=$&tgt cross=1
+if compliance_v < 0
+  echo "compliance_v measure failed"
+end
+echo "compliance_v = $&compliance_v"
+.endc
+.end

@@ -1,0 +1,105 @@
+* opabias_dac: 7-bit binary-weighted, cascoded current-steering PMOS trim DAC.
+*
+* ITRIM = I0 * (76 + code + HALF/2) / 127, with I0 the reference's current (127 mirror units):
+* 0.598 * I0 at code 0 to 1.598 * I0 at code 127 (the specification: 0.6 to 1.6 times the
+* untrimmed current in 128 steps; 76 fixed units stand for 0.6 * 127 = 76.2).
+* Every unit is the reference's mirror unit, pfet_01v8_lvt w=0.42 l=8 on VBP, so a code step is
+* one unit, I0/127, whatever I0 is. Each group has its cascode on VBPC (design review D5) and
+* steers to ITRIM or to VSS, so the reference sees a constant load of 203.5 units (1.6 * I0).
+* HALF adds half a unit (design review D4): two units in series, off in the search, on with DONE.
+* The bit inputs are 1.8 V CMOS; each drives an inverter pair inside, so the steering pair
+* switches from one buffered edge.
+*
+* Ports: VDD VSS VBP VBPC D0 D1 D2 D3 D4 D5 D6 HALF ITRIM
+.subckt opabias_dac VDD VSS VBP VBPC D0 D1 D2 D3 D4 D5 D6 HALF ITRIM
+
+* --- fixed part: 76 units, always into ITRIM ---
+* m=76 mult=76: 76 parallel units; mismatch drawn as for their summed area
+XMUF PF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=76 mult=76 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode w=0.42 l=2: four times the unit's W/L, so its Vsg is small; it needs no matching
+XMCF CF VBPC PF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=76 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* an always-on switch, so the fixed group sees the same drop as a steered one
+XMSF ITRIM VSS CF VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 0: 1 unit ---
+XMU0 P0 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC0 C0 VBPC P0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=1: a few mV of drop at 1 unit
+XMT0 ITRIM DB0 C0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD0 VSS DD0 C0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 1: 2 units ---
+XMU1 P1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC1 C1 VBPC P1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=1: a few mV of drop at 2 units
+XMT1 ITRIM DB1 C1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD1 VSS DD1 C1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 2: 4 units ---
+XMU2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=4 mult=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC2 C2 VBPC P2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=1: a few mV of drop at 4 units
+XMT2 ITRIM DB2 C2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD2 VSS DD2 C2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 3: 8 units ---
+XMU3 P3 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC3 C3 VBPC P3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=1: a few mV of drop at 8 units
+XMT3 ITRIM DB3 C3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD3 VSS DD3 C3 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 4: 16 units ---
+XMU4 P4 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC4 C4 VBPC P4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=2: a few mV of drop at 16 units
+XMT4 ITRIM DB4 C4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD4 VSS DD4 C4 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 5: 32 units ---
+XMU5 P5 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC5 C5 VBPC P5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=4: a few mV of drop at 32 units
+XMT5 ITRIM DB5 C5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD5 VSS DD5 C5 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit 6: 64 units ---
+XMU6 P6 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=64 mult=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC6 C6 VBPC P6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* steering pair, lvt w=0.42 l=0.35 (least L), m=8: a few mV of drop at 64 units
+XMT6 ITRIM DB6 C6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMD6 VSS DD6 C6 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- HALF: two units in series (half the W/L, half the current), its own cascode ---
+XMUH1 PH1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUH2 PH VBP PH1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMCH CH VBPC PH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTH ITRIM DBH CH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDH VSS DDH CH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- bit inverters: minimum-size CMOS pairs (w 0.42/0.84, l 0.15), DBk = not Dk drives the
+* ITRIM switch, DDk = Dk buffered drives the dump switch ---
+XINDB0 DB0 D0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB0 DB0 D0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD0 DD0 DB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD0 DD0 DB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDB1 DB1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB1 DB1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD1 DD1 DB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD1 DD1 DB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDB2 DB2 D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB2 DB2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD2 DD2 DB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD2 DD2 DB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDB3 DB3 D3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB3 DB3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD3 DD3 DB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD3 DD3 DB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDB4 DB4 D4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB4 DB4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD4 DD4 DB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD4 DD4 DB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDB5 DB5 D5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB5 DB5 D5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD5 DD5 DB5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD5 DD5 DB5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDB6 DB6 D6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDB6 DB6 D6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDD6 DD6 DB6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDD6 DD6 DB6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDBH DBH HALF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDBH DBH HALF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINDDH DDH DBH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIPDDH DDH DBH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends opabias_dac
