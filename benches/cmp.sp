@@ -1,192 +1,176 @@
 cmp: opabias_cmp trip point, decision time, idle current and kick
 * How the figures are measured
-* - CLK strobes as the SAR does: one 200 ns high pulse every 16 cycles of the 5 MHz
-*   clock (period 3.2 us, 1 ns edges), so the pin recovers from each kick (about
-*   6 time constants) as it does in the whole circuit. VREF is an ideal 1.0 V.
-* - The INP source is a slow linear ramp. With the pin (ideal 100 kOhm from the
-*   source, 5 pF at INP) or without it (ideal source straight on INP).
-* - Trip point: two passes of the same ramp. A coarse pass, 0.5 mV a strobe from
-*   -6 mV to +10 mV around 1.0 V, finds the first strobe whose latched OUT is 1; a
-*   fine pass, 0.1 mV a strobe, starts 0.8 mV below that strobe's INP and runs 12
-*   strobes. The figure is v(INP), at the pin, at the CLK rising edge of the first
-*   fine strobe whose OUT (read 300 ns after the edge, held by the SR latch) is 1,
-*   minus 1.0 V. Resolution 0.1 mV; 4 x 140 us of simulated time for both figures.
-*   offset_mv is taken with the pin, offset_ideal_mv without it.
-* - t_dec_ns: ideal source. A strobe 5 mV under the trip point (OUT = 0), then one
-*   1 mV over it (OUT rises), then 5 mV over (OUT = 1), then 1 mV under (OUT falls);
-*   the worse of the two from CLK rising through VDD/2 to OUT through VDD/2.
-* - iq_na: mean VDD current with CLK low, 1.2 us to 3.1 us after a strobe of the
-*   fine pass with the pin (the circuit has settled), from the transient.
-* - kick_mv: with the pin, the worst dip of v(INP) within 400 ns of a strobe's
-*   rising edge against its value at the edge, over the strobes of the fine pass.
-* Each measure is checked: a figure that did not fire prints as 999 and the run
-* exits with an error.
+* - VREF is an ideal 1.0 V. INP comes from Vin (DC, set by the search) and Vstep (steps
+*   for the decision-time run) through the pin, Rpin = 100 kOhm with Cpin = 5 pF at INP,
+*   or, with Rpin set to 1 Ohm, straight from the source (ideal).
+* - Trip point: a binary search, one strobe a trial. Each trial is its own transient
+*   from the operating point (CLK low, everything settled, OUT = 0 by .ic): CLK high
+*   from 100 ns to 300 ns, OUT read at 500 ns, 200 ns after CLK falls, as the SAR reads
+*   it. OUT = 1 moves the upper bound down, OUT = 0 the lower bound up; 9 halvings of
+*   1.0 V -12 mV .. +12 mV leave 0.05 mV. The figure is the mean of v(INP) at the CLK
+*   rising edge of the last trials on either side, minus 1.0 V: offset_mv with the pin,
+*   offset_ideal_mv with the ideal source. Every trial must have decided within the
+*   strobe (LA and LB apart by VDD/2 at 295 ns) and the search must end inside its
+*   range, or the run fails. The comparator returns to the same precharged state
+*   after every strobe (P, X/Y, LA/LB at VDD, gates back on their inputs), so a strobe
+*   from the operating point is the SAR's strobe.
+* - pin_shift_mv: |offset_mv - offset_ideal_mv|, the pin's impedance against an ideal
+*   source (design review D3: within 0.5 mV).
+* - kick_mv: with the pin, over the trials of the search, the deepest fall of v(INP)
+*   within 400 ns after the CLK rising edge, below its value at the edge.
+* - t_dec_ns: ideal source, around the ideal-source trip point, strobes every 3.2 us as
+*   the SAR strobes (so INN recovers between them): 5 mV under (OUT = 0), 1 mV over
+*   (OUT rises), 5 mV over (OUT = 1), 1 mV under (OUT falls). The worse of the two from
+*   CLK rising through VDD/2 to OUT through VDD/2; OUT is checked before and after
+*   each of the two test strobes.
+* - iq_na: mean VDD current with CLK low, 2.0 us to 2.95 us after the last strobe of that
+*   run falls (the circuit has settled), from the transient.
+* - Time step at most 0.2 ns: with 2 to 5 ns steps the latch's regeneration is not
+*   resolved and decisions come out wrong (a spurious 1 mV hysteresis); 0.05 ns moves
+*   the trip points by less than the search's resolution. About 30 s a corner.
+* Any check that fails prints its reason, no figure is printed, and the run exits 1.
 
 .include ../blocks/opabias_cmp.sp
 
-.param rpin = 100k
-.param cpin = 5p
-.param per = 3.2u
-.param t1 = 1.6u
-.param nstr = 33
-.param vstart = 0.994
-.param vstop = 1.010
-* the ramp passes vstart at strobe 0 (t1) and vstop at strobe nstr-1
-.param slope = {(vstop - vstart) / ((nstr - 1) * per)}
-
 Vdd vdd 0 {vdd}
 Vref vref 0 1.0
-Vramp ramp 0 PWL(0 {vstart - slope * t1} {t1 + (nstr - 1) * per + 2 * per} {vstop + 2 * slope * per})
-Rpin ramp inp {rpin}
-Cpin inp 0 {cpin}
-Vclk clk 0 PULSE(0 {vdd} {t1} 1n 1n 199n {per})
+Vin vin 0 1.0
+Vstep ramp vin PWL(0 0 1 0)
+Rpin ramp inp 100k
+Cpin inp 0 5p
+Vclk clk 0 PULSE(0 {vdd} 100n 1n 1n 199n 3.2u)
 
 Xdut vdd 0 inp vref clk out opabias_cmp
+* the SR latch has a symmetric, metastable operating point with both inputs high: start it at 0
+.ic v(out)=0
 
 .control
-save v(inp) v(out) v(clk) i(vdd)
+set num_threads=1
+save v(vdd) v(inp) v(out) v(clk) i(vdd) v(xdut.la) v(xdut.lb)
 let bad = 0
-let per = 3.2e-6
-let t1 = 1.6e-6
-let vhalf = 0.5 * v(vdd)
-
-* ---- trip point: coarse then fine, with the pin (pass 1) and without (pass 2) ----
 let trip = vector(2)
 let kick = 0
-let iq = 0
+
+* ---- trip point: binary search with the pin (ip = 0), then with the ideal source ----
 let ip = 0
 while ip < 2
-  if ip = 0
-    alterparam rpin = 100k
-    alterparam cpin = 5p
-  else
-    alterparam rpin = 1m
-    alterparam cpin = 1e-18
+  if ip = 1
+    alter rpin = 1
   end
-  * coarse pass
-  alterparam vstart = 0.994
-  alterparam vstop = 1.010
-  alterparam nstr = 33
-  reset
-  tran 1n 115u 0 50n
-  let vhalf = 0.5 * vdd
-  let found = -1
-  let k = 0
-  while k < 33
-    let tk = t1 + k * per
-    let ts = tk + 300e-9
-    meas tran ok find v(out) at=$&ts
-    if found < 0
-      if ok > vhalf
-        let found = k
-        meas tran vc find v(inp) at=$&tk
-      end
+  let lo = 0.988
+  let hi = 1.012
+  let vlo = 0
+  let vhi = 0
+  let it = 0
+  while it < 9
+    let vm = (lo + hi) / 2
+    alter vin = $&vm
+    tran 0.1n 0.52u 0 0.2n
+    let vdd0 = -99
+    meas tran vdd0 find v(vdd) at=50n
+    let vh = 0.5 * vdd0
+    let o = -99
+    let la = -99
+    let lb = -99
+    let ve = -99
+    meas tran o find v(out) at=500n
+    meas tran la find v(xdut.la) at=295n
+    meas tran lb find v(xdut.lb) at=295n
+    meas tran ve find v(inp) at=100.5n
+    if vdd0 < -9 | o < -9 | la < -9 | lb < -9 | ve < -9
+      echo cmp: a measure of trial $&it did not fire
+      let bad = 1
     end
-    let k = k + 1
-  end
-  if found < 1
-    echo cmp: coarse pass found no trip point inside the ramp
-    let bad = 1
-    let vc = 1.0
-  end
-  * fine pass
-  let vfs = vc - 0.8e-3
-  let vfe = vc + 0.3e-3
-  alterparam vstart = $&vfs
-  alterparam vstop = $&vfe
-  alterparam nstr = 12
-  reset
-  tran 1n 45u 0 50n
-  let vhalf = 0.5 * vdd
-  let found = -1
-  let k = 0
-  while k < 12
-    let tk = t1 + k * per
-    let ts = tk + 300e-9
-    let te = tk + 400e-9
-    meas tran ok find v(out) at=$&ts
-    if found < 0
-      if ok > vhalf
-        let found = k
-        meas tran vf find v(inp) at=$&tk
-      end
+    if abs(la - lb) < vh
+      echo cmp: trial $&it at $&vm V did not decide within the strobe
+      let bad = 1
     end
     if ip = 0
-      meas tran v0 find v(inp) at=$&tk
-      meas tran vmin min v(inp) from=$&tk to=$&te
-      if v0 - vmin > kick
-        let kick = v0 - vmin
+      let vmin = -99
+      meas tran vmin min v(inp) from=100.5n to=500.5n
+      if vmin < -9
+        echo cmp: the kick measure did not fire
+        let bad = 1
+      end
+      if ve - vmin > kick
+        let kick = ve - vmin
       end
     end
-    let k = k + 1
+    if o > vh
+      let hi = vm
+      let vhi = ve
+    else
+      let lo = vm
+      let vlo = ve
+    end
+    let it = it + 1
   end
-  if found < 1
-    echo cmp: fine pass found no trip point inside the ramp
+  if vlo = 0 | vhi = 0
+    echo cmp: the trip point lies outside 1.0 V +-12 mV
     let bad = 1
-    let vf = 1.999
   end
-  let trip[ip] = vf
-  if ip = 0
-    let ta = t1 + 4 * per + 1.2e-6
-    let tb = t1 + 4 * per + 3.1e-6
-    meas tran iavg avg i(vdd) from=$&ta to=$&tb
-    let iq = -iavg
-  end
+  let trip[ip] = (vlo + vhi) / 2
   let ip = ip + 1
 end
 
 * ---- decision time with 1 mV overdrive around the ideal-source trip point ----
-let vlo5 = trip[1] - 5e-3
-let vhi1 = trip[1] + 1e-3
-let vhi5 = trip[1] + 5e-3
-let vlo1 = trip[1] - 1e-3
-alter @vramp[pwl] = [ 0 $&vlo5 2.4e-6 $&vlo5 2.41e-6 $&vhi1 5.6e-6 $&vhi1 5.61e-6 $&vhi5 8.8e-6 $&vhi5 8.81e-6 $&vlo1 14e-6 $&vlo1 ]
-alterparam rpin = 1m
-alterparam cpin = 1e-18
-alterparam vstart = 0.994
-alterparam vstop = 1.010
-alterparam nstr = 33
-reset
-alter @vramp[pwl] = [ 0 $&vlo5 2.4e-6 $&vlo5 2.41e-6 $&vhi1 5.6e-6 $&vhi1 5.61e-6 $&vhi5 8.8e-6 $&vhi5 8.81e-6 $&vlo1 14e-6 $&vlo1 ]
-tran 0.1n 13.5u 0 20n
-let vhalf = 0.5 * vdd
-meas tran o1 find v(out) at=2.0e-6
-meas tran o3 find v(out) at=8.4e-6
-let tr2 = t1 + per
-let tr4 = t1 + 3 * per
-let tdr = 999
-let tdf = 999
-meas tran tdr trig v(clk) val=$&vhalf rise=2 targ v(out) val=$&vhalf rise=1 from=$&tr2
-meas tran tdf trig v(clk) val=$&vhalf rise=4 targ v(out) val=$&vhalf fall=1 from=$&tr4
-if o1 > vhalf
-  echo cmp: decision-time setup: OUT was not 0 before the rising test
+* Rpin is still 1 Ohm: ideal source. Strobes at 0.1, 3.3, 6.5 and 9.7 us; the steps
+* fall half-way between them.
+let vc = trip[1]
+alter vin = $&vc
+alter @vstep[pwl] = [ 0 -5e-3 1.7e-6 -5e-3 1.71e-6 1e-3 4.9e-6 1e-3 4.91e-6 5e-3 8.1e-6 5e-3 8.11e-6 -1e-3 13e-6 -1e-3 ]
+tran 0.1n 12.86u 0 0.2n
+let vdd0 = -99
+meas tran vdd0 find v(vdd) at=50n
+let vh = 0.5 * vdd0
+let o1 = -99
+let o2 = -99
+let o3 = -99
+let o4 = -99
+let tdr = -1
+let tdf = -1
+let iavg = 1
+meas tran o1 find v(out) at=3.2u
+meas tran o2 find v(out) at=6.4u
+meas tran o3 find v(out) at=9.6u
+meas tran o4 find v(out) at=12.8u
+meas tran tdr trig v(clk) val=$&vh rise=2 targ v(out) val=$&vh rise=1
+meas tran tdf trig v(clk) val=$&vh rise=4 targ v(out) val=$&vh fall=1
+meas tran iavg avg i(vdd) from=11.9u to=12.85u
+if vdd0 < -9 | o1 < -9 | o2 < -9 | o3 < -9 | o4 < -9 | iavg > 0.5
+  echo cmp: a measure of the decision-time run did not fire
   let bad = 1
 end
-if o3 < vhalf
-  echo cmp: decision-time setup: OUT was not 1 before the falling test
+if o1 > vh | o2 < vh | o3 < vh | o4 > vh
+  echo cmp: decision-time run: OUT was not 0 then 1 then 1 then 0 after the four strobes
+  let bad = 1
+end
+if tdr <= 0 | tdf <= 0
+  echo cmp: decision-time run: OUT did not switch on the 1 mV strobes
   let bad = 1
 end
 let tdec = tdr
 if tdf > tdr
   let tdec = tdf
 end
-if tdec > 199e-9
-  echo cmp: no decision within the strobe
-end
 
+if bad > 0
+  echo cmp: a check failed: no figures
+  quit 1
+end
 let offset_mv = (trip[0] - 1.0) * 1000
 let offset_ideal_mv = (trip[1] - 1.0) * 1000
 let t_dec_ns = tdec * 1e9
-let iq_na = iq * 1e9
+let iq_na = -iavg * 1e9
 let kick_mv = kick * 1000
+* D3: the trip point with the pin's impedance against the ideal-source one
+let pin_shift_mv = abs(offset_mv - offset_ideal_mv)
 echo offset_mv = $&offset_mv
 echo offset_ideal_mv = $&offset_ideal_mv
 echo t_dec_ns = $&t_dec_ns
 echo iq_na = $&iq_na
 echo kick_mv = $&kick_mv
-if bad > 0
-  echo cmp: a measure failed
-  quit 1
-end
+echo pin_shift_mv = $&pin_shift_mv
+quit 0
 .endc
 .end

@@ -1,23 +1,39 @@
-opabias sinks bench: buffer and sinks, ideal 10.5 uA into ITRIM, REXT 100 kOhm, columns at 1.0 V
-* Figures: irext_ua, icol_ua (COL0), vbn_v, vcn_v, ratio_err_pct = (I(REXT)/ITRIM - 1) x 100,
-* compliance_v (COL0 drain swept down from 1.0 V: where its current is 1 % below its value
-* at 1.0 V), margin_mv (least |vds| - vdsat over the buffer's and the sinks' MOS, at the
-* operating point with the columns at 1.0 V; XVB, the VCN generator's linear-region
-* device, is left out by design).
+opabias sinks bench: buffer and sinks on the real reference, ideal 10 uA ITRIM, REXT 100 kOhm
+* The buffer's bias comes from an opabias_ref instance at the run's corner (its VBP carries
+* the untrimmed I0: about 0.7x at ss_cold, 1.35x at ss_hot and ff_hot); the master gets the
+* trimmed current, an ideal 10 uA. Columns at 1.0 V; REXT 100 kOhm, so 1.0 V on REXT.
+* The DAC's gates on VBP are left out: they carry no DC current, and this bench is DC only.
+* Figures:
+*   irext_ua, icol_ua (COL0), vbn_v, vcn_v, vrext_v
+*   ratio_err_pct   (I(REXT)/ITRIM - 1) x 100 (inside the trim loop: trimmed out)
+*   col_rext_err_pct (I(COL0)/I(REXT) - 1) x 100: the systematic part of what the trim
+*                   loop cannot see (replica to column, REXT mirror), no mismatch
+*   i0_ua           the reference's untrimmed I0, read as 127/32 of the buffer's VBP copy
+*   ibuf_ua         the buffer's whole supply current
+*   sink_vov_mv     COL0 sink's Vgs - Vth (D8: <= 200 mV at the hottest corner)
+*   casc_vdsat_mv   COL0 cascode's Vdsat (D8: <= 150 mV)
+*   margin_mv       least |vds| - vdsat over the buffer's and the sinks' MOS with the columns
+*                   at 1.0 V (XVB, the VCN generator's linear-region device, is left out by
+*                   design; the reference is another block's)
+*   compliance_v    COL0's drain swept down from 1.0 V: where its current is 1 % below its
+*                   value at 1.0 V (D8: <= 0.45 V)
+* Every figure comes from this run; a measure that fails ends the run with exit code 1.
+.include ../blocks/opabias_ref.sp
 .include ../blocks/opabias_buf.sp
 .include ../blocks/opabias_sinks.sp
-.include ../benches/vbp_emul.sp
 
 Vdd vdd 0 {vdd}
-Xvbp vdd 0 vbp vbp_emul
-Itrim vdd itrim 10.5u
-Xbuf vdd 0 vbnm vbn vbn vbp opabias_buf
+Xref vdd 0 vbp vbpc opabias_ref
+Itrim vdd itrim 10u
+Vib vdd vddb 0
+Xbuf vddb 0 vbnm vbn vbn vbp opabias_buf
 Xs vdd 0 itrim vbnm vbn vcn col0 col col col col col col col rext opabias_sinks
 Vc0 col0 0 1.0
 Vc col 0 1.0
 Rext rext 0 100k
 
 .control
+set num_threads=1
 op
 let irext = v(rext)/100k
 let icol = -i(vc0)
@@ -26,12 +42,29 @@ let irext_ua = irext*ua
 let icol_ua = icol*ua
 let vbn_v = v(vbn)
 let vcn_v = v(vcn)
-let ratio_err_pct = (irext/10.5e-6 - 1)*100
+let ratio_err_pct = (irext/10e-6 - 1)*100
+let vrext_v = v(rext)
+let col_rext_err_pct = (icol/irext - 1)*100
+let i0_ua = @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[id]*127/32*ua
+let ibuf_ua = i(vib)*ua
+let sink_vov_mv = (@m.xs.xc0s.msky130_fd_pr__nfet_01v8[vgs] - @m.xs.xc0s.msky130_fd_pr__nfet_01v8[vth])*1000
+let casc_vdsat_mv = @m.xs.xc0c.msky130_fd_pr__nfet_01v8_lvt[vdsat]*1000
+* the reference has started (a dead reference leaves the buffer with no bias)
+if ibuf_ua < 20
+  echo "ERROR: buffer current $&ibuf_ua uA: the reference did not start"
+  quit 1
+end
 echo "irext_ua = $&irext_ua"
 echo "icol_ua = $&icol_ua"
 echo "vbn_v = $&vbn_v"
 echo "vcn_v = $&vcn_v"
 echo "ratio_err_pct = $&ratio_err_pct"
+echo "vrext_v = $&vrext_v"
+echo "col_rext_err_pct = $&col_rext_err_pct"
+echo "i0_ua = $&i0_ua"
+echo "ibuf_ua = $&ibuf_ua"
+echo "sink_vov_mv = $&sink_vov_mv"
+echo "casc_vdsat_mv = $&casc_vdsat_mv"
 let mmin = 10
 set mdev = none
 let mg = abs(@m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -263,9 +296,11 @@ dc Vc0 1.0 0.05 -0.0025
 let ic = -i(vc0)
 let isat = ic[0]
 let tgt = 0.99*isat
+let compliance_v = -1
 meas dc compliance_v when ic=$&tgt cross=1
 if compliance_v < 0
-  echo "compliance_v measure failed"
+  echo "ERROR: compliance_v measure failed"
+  quit 1
 end
 echo "compliance_v = $&compliance_v"
 .endc

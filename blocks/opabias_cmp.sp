@@ -1,17 +1,27 @@
-* opabias_cmp: trim comparator. NMOS-input StrongARM latch with a NAND SR latch.
+* opabias_cmp: trim comparator. Sampled-input StrongARM latch with a NAND SR latch.
 * CLK high evaluates, CLK low precharges; no static current in either phase once
 * the latch has decided. OUT = 1 when INP > INN, full-swing 1.8 V CMOS, held by
 * the SR latch through precharge.
 * VREF reaches INN through 100 kOhm of res_high_po with 5 pF of cap_mim_m3_1 to VSS,
-* the same impedance as the REXT pin on INP (100 kOhm with 5 pF), so the charge the
-* input pair kicks at the strobe moves both inputs alike (design review, D3).
-* Speed is not a concern (the strobe is 200 ns long); area goes to matching, and the
-* tail is kept weak so that the pair's source falls little before the decision,
-* which keeps the kick at the decision instant small.
+* the same impedance as the REXT pin on INP (100 kOhm with 5 pF), so whatever charge
+* the comparator moves at its inputs moves both alike (design review, D3).
+* The pair's gates GP/GN track INP/INN through switches while CLK is low and are held
+* on 0.3 pF each while it is high. The charge the pair's channels draw as the tail
+* turns on (about 20 fC a side, a 4 mV dip on 5 pF) lands on the held gates, equally
+* on both, and the pins see none of it before the decision: wired straight to the
+* pins, the pair's trip point from an ideal source sat 3.7 mV off the one from the
+* pin (the dip on INN alone); with the held gates the two agree within 0.1 mV.
+* After the decision the tail node P and X/Y are precharged to VDD, which empties the
+* pair's channels and gives the gates their charge back; the switches close 13 to 14 ns
+* later (RC delay), so the pins see almost no kick after the strobe either (0.05 mV).
 *
-* Internal nodes: INN (filtered reference), P (pair's common source), X/Y (pair's
-* drains), LA/LB (latch outputs, precharged high; LA falls when INP > INN),
-* LAI/LBI, SB/RB (buffered latch outputs), QB (SR latch complement).
+* Internal nodes: INN (filtered reference), GP/GN (held gates), P (pair's common
+* source), X/Y (pair's drains), LA/LB (latch outputs, precharged high; LA falls when
+* INP > INN), LAI/LBI, SB/RB (buffered latch outputs), QB (SR latch complement);
+* clock: CB1, C2, CB3, CKD (CLK delayed by four inverters: tail and precharge), DR
+* (CKD through 100 kOhm and 0.2 pF), SWN/SWP (switch drive, on while CLK and DR low).
+* Every logic PMOS is L = 0.35: pfet_01v8 at L = 0.15 leaks about 60 nA/um off at
+* ff, 85 C, which alone made the idle current 0.35 uA.
 .subckt opabias_cmp VDD VSS INP VREF CLK OUT
 
 * --- reference filter: 4 x 25 kOhm res_high_po in series (w=0.35, 325 ohm/sq, l from
@@ -23,17 +33,57 @@ XR3 RN2  RN3 VSS sky130_fd_pr__res_high_po w=0.35 l=24.16 mult=1
 XR4 RN3  INN VSS sky130_fd_pr__res_high_po w=0.35 l=24.16 mult=1
 XC1 INN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 m=4 mult=4
 
-* --- input pair: 4/4 a side (16 um2) for matching; narrow W keeps the gate-drain
-* --- overlap (the kick while X/Y fall) small, and at about 0.5 uA a side the pair is
-* --- in weak inversion, where the gate charge hardly follows the source
-XM1 X INP P VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 Y INN P VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* --- tail: four 0.42/8 in series, about 1 uA in triode: weak on purpose, so P falls
-* --- little before the latch decides (a slow decision costs nothing in a 200 ns strobe)
-XM0A P   CLK T1  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM0B T1  CLK T2  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM0C T2  CLK T3  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM0D T3  CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- input sampling switches: transmission gates, lvt so that they conduct at the
+* --- 1.0 V common mode with 1.62 V, -40 C (regular pfet_01v8: 7 MOhm there, lvt 16
+* --- kOhm); the NMOS half covers low REXT during the search. Identical on both sides,
+* --- so their turn-off charge is common-mode on the held gates.
+XS1P GP SWP INP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS1N GP SWN INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XS2P GN SWP INN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2N GN SWN INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- hold capacitors, 0.3 pF each (12.1 um square): the gates drop 75 to 110 mV while
+* --- the pair turns on, instead of 0.45 V without them, which starved the pair and
+* --- doubled the decision time; sqrt(kT/C) with the gate's own 0.1 pF is 0.1 mV a side
+XCH1 GP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mult=1
+XCH2 GN VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mult=1
+
+* --- clock: four inverters to CKD, so the switches open (NOR, one gate; SWP, two)
+* --- before the tail turns on (four)
+XI1P CB1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI1N CB1 CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P C2  CB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI2N C2  CB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P CB3 C2  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3N CB3 C2  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- CKD drives the tail and five precharge gates (about 20 fF): twice the width
+XI4P CKD CB3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.35 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XI4N CKD CB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* --- reconnect delay: CKD through 100 kOhm (4 x 25 kOhm, as above) into 0.2 pF (9.85
+* --- um square), tau 20 ns, so DR crosses the NOR's threshold 13 to 14 ns after CKD
+* --- falls, when P and X/Y are back at VDD at every corner
+XRD1 CKD RD1 VSS sky130_fd_pr__res_high_po w=0.35 l=24.16 mult=1
+XRD2 RD1 RD2 VSS sky130_fd_pr__res_high_po w=0.35 l=24.16 mult=1
+XRD3 RD2 RD3 VSS sky130_fd_pr__res_high_po w=0.35 l=24.16 mult=1
+XRD4 RD3 DR  VSS sky130_fd_pr__res_high_po w=0.35 l=24.16 mult=1
+XCD  DR  VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 mult=1
+* --- SWN = NOR(CLK, DR): opens the switches at once when CLK rises, closes them
+* --- only after DR has fallen; SWP = not SWN
+XN1P NN1 CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN2P SWN DR  NN1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XN1N SWN CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2N SWN DR  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI5P SWP SWN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI5N SWP SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --- input pair: 2 x (9/2) a side, 36 um2: 1.2 mV sigma for the pair at Avt 5 mV.um
+* --- a device (the kit's own constant, 3.4 mV.um, gives 0.8 mV); W/L 9 keeps it near
+* --- weak inversion (gm/Id high) at the few uA the tail gives
+XM1 X GP P VSS sky130_fd_pr__nfet_01v8 w=9 l=2 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XM2 Y GN P VSS sky130_fd_pr__nfet_01v8 w=9 l=2 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* --- tail: one 0.42/4, 5 to 8 uA while the pair integrates: CLK to OUT with 1 mV
+* --- overdrive takes 34 ns at ss_cold and 44 ns at ss_hot, well inside the 200 ns
+* --- strobe, with a gentle integration for the pair's gain over the latch's offset
+XM0 P CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- cross-coupled latch: NMOS on X/Y, PMOS to VDD; 2 x (2/0.5) each for matching
 XM3 LA LB X VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,34 +91,36 @@ XM4 LB LA Y VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=
 XM5 LA LB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6 LB LA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* --- precharge switches (CLK low): latch outputs and pair drains to VDD
-XM7  LA CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM8  LB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* --- X/Y switches minimum width: their overlap couples the CLK edge onto X/Y
-XM9  X  CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM10 Y  CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* --- precharge (CKD low): latch outputs, pair drains and the tail node to VDD. P at
+* --- VDD holds the pair off (gate 1.0 V below source and drain) with no current, and
+* --- starts every strobe from the same state whatever the last decision was
+XM7  LA CKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM8  LB CKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM9  X  CKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 Y  CKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM27 P  CKD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- buffers LA -> SB, LB -> RB (two inverters each): the latch outputs see one
 * --- minimum inverter each, whatever state the SR latch holds (a NAND input's load
 * --- depends on the NAND's other input, and that imbalance favours the held state)
-XM19 LAI LA  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM19 LAI LA  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM20 LAI LA  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM21 SB  LAI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM21 SB  LAI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM22 SB  LAI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM23 LBI LB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM23 LBI LB  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM24 LBI LB  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM25 RB  LBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XM25 RB  LBI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XM26 RB  LBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- NAND SR latch: SB low sets OUT, RB low resets it; both high (precharge) holds.
 * OUT = NAND(SB, QB)
-XM11 OUT SB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM12 OUT QB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM11 OUT SB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM12 OUT QB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM13 OUT SB  NA  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM14 NA  QB  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * QB = NAND(RB, OUT)
-XM15 QB  RB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM16 QB  OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM15 QB  RB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM16 QB  OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM17 QB  RB  NB  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM18 NB  OUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends opabias_cmp

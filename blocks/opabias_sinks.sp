@@ -4,8 +4,9 @@
 * Unit sink:    nfet_01v8 W=16 L=4 (w=8 m=2): Vov 0.14 V at tt, <= 0.18 V at ss_hot and
 *               ff_hot at 10 uA (D8 bound 0.2 V); area 64 um^2 for 0.6 mV pair sigma
 *               of Vt (3.36 mV.um per device), about 0.8 % between any two sinks.
-* Unit cascode: nfet_01v8_lvt W=8 L=0.5 (w=4 m=2): Vdsat about 0.08 V at 10 uA (D8 bound
-*               0.15 V); short L keeps its gate light on the VCN line.
+* Unit cascode: nfet_01v8_lvt W=4 L=0.5 (w=4 m=1): Vdsat about 0.1 V at 10 uA (D8 bound
+*               0.15 V); short L and small W keep its gate-drain overlap small, so a column
+*               drain step kicks the VCN line by about 4 mV (W=8 gave 8 mV and 56 ns).
 * Every sink and the master share W, L and m so they differ only by mismatch; each is a
 * separate instance so each draws its own mismatch.
 *
@@ -21,7 +22,7 @@
 * RWM: estimated wire load of the diode strap from the master's drain (ITRIM) to its gate
 * and the buffer's input (VBNM), met1, about 80 squares.
 RWM ITRIM VBNM 10
-XMC VBNM VCN MX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC VBNM VCN MX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS MX VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- VBN line: near end at the port (buffer output), far end VBN_8 ----
@@ -60,50 +61,54 @@ CC6 VCN_6 VSS 250f
 CC7 VCN_7 VSS 250f
 CC8 VCN_8 VSS 250f
 
-* ---- VCN generator (2 x 10.5 uA) ----
+* ---- VCN generator (2 x ITRIM, 2 x 10 uA) ----
 * A unit sink on VBNM (not on VBN: a VCN that followed VBN would move the master's Vds
 * and feed VBN back into the buffer's INP) sets 10.5 uA; an lvt PMOS mirror returns it
 * into a stacked diode: XVT is a unit cascode (the column cascodes' current density and
 * body effect), XVB a long device in its linear region whose drop sets the sinks' Vds
-* (about 0.25 V). The full 10.5 uA (not less) keeps VCN's source impedance low enough
-* that the line's kick (8 mV) settles to 2 mV within about 60 ns.
+* (about 0.25 V). The full ITRIM (not less) keeps VCN's source impedance low enough that
+* the line's kick (about 4 mV) settles to 2 mV within about 30 ns.
 XVN PV VBNM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XVP1 PV PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVP2 VCN PV VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVT VCN VCN VX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XVT VCN VCN VX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XVB VX VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- replica sink, near end of the line ----
-XRC PA VCN_1 RX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRC PA VCN_1 RX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRS RX VBN_1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- REXT mirror: self-biased cascoded lvt PMOS mirror, 1:1 ----
-* XPD/XPO: W=64 L=4 (w=4 m=16), Vov about 0.1 V, area 256 um^2 for about 1 % sigma of
-* the replica-to-REXT ratio with the lvt's 10.9 mV.um. RP (about 17 kOhm) drops
-* I x RP = 0.17 V, which is the mirror devices' Vsd; the cascodes XPCD/XPCO (W/L 64)
-* take their gate from the bottom of RP.
+* XPD/XPO: W=64 L=4 (w=4 m=16), Vov 0.14 to 0.22 V, area 256 um^2 for about 1 % sigma of
+* the replica-to-REXT ratio with the lvt's 10.9 mV.um. RP (about 15 kOhm at tt, 13.5 at
+* res low) drops I x RP = 0.14 to 0.15 V; the cascodes XPCD/XPCO (W/L 64) take their gate from the bottom of RP,
+* so XPD has Vsg + I x RP - Vsg(XPCD) and XPCD has Vsg(XPCD) - I x RP. The lvt cascode's
+* Vsg falls to 0.32 V at ff_hot: RP is sized to split the margin between XPD (ss_hot)
+* and XPCD (ff_hot); l=16 left XPCD 51 mV over its Vdsat at ff_hot, now 65 mV and 72 mV.
+* Both mirror devices sit near the edge of saturation at the hot corners, where their
+* output conductance makes REXT's copy 0.9 % above the replica at ff_hot (col_rext_err_pct).
 XPD PS1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCD PB PA PS1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRP PB PA VSS sky130_fd_pr__res_high_po w=0.35 l=16
+XRP PB PA VSS sky130_fd_pr__res_high_po w=0.35 l=14
 XPO PS2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=16 mult=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCO REXT PA PS2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- column sinks, COL0 nearest the buffer, COL7 at the far end ----
-XC0C COL0 VCN_1 X0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC0C COL0 VCN_1 X0 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC0S X0 VBN_1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC1C COL1 VCN_2 X1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC1C COL1 VCN_2 X1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC1S X1 VBN_2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC2C COL2 VCN_3 X2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC2C COL2 VCN_3 X2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC2S X2 VBN_3 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC3C COL3 VCN_4 X3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC3C COL3 VCN_4 X3 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC3S X3 VBN_4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC4C COL4 VCN_5 X4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC4C COL4 VCN_5 X4 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC4S X4 VBN_5 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC5C COL5 VCN_6 X5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC5C COL5 VCN_6 X5 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC5S X5 VBN_6 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC6C COL6 VCN_7 X6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC6C COL6 VCN_7 X6 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC6S X6 VBN_7 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XC7C COL7 VCN_8 X7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC7C COL7 VCN_8 X7 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC7S X7 VBN_8 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends opabias_sinks

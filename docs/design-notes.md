@@ -1,0 +1,84 @@
+# opabias design notes
+
+Each design failure met while building the IP: what was seen, its cause, its fix. Newest
+last within each part.
+
+## Devices and the kit
+
+- **Units made with `m` alone did not mismatch like units.** `m=N` multiplies the
+  current; only `mult=N` scales the mismatch draw. Fix: every array of N units is
+  `m=N mult=N`; a pair that must mismatch independently is two instances.
+- **A wide single device did not copy a unit.** The narrow-width effect moves the
+  threshold of a w=0.42 unit against a wide device. Fix: copies of the reference's mirror
+  are made of the same w=0.42 l=8 units (DAC, buffer bias).
+- **pfet_01v8 at l=20 failed at ss.** The model bin has a negative Pclm there. Fix: the
+  start-up pull-up is four l=15 devices in series.
+- **Logic PMOS leaked at ff_hot.** pfet_01v8 at l=0.15 leaks about 60 nA/um when off, so
+  the comparator's idle current was 0.35 uA. Fix: every logic PMOS of the comparator at
+  l=0.35 (idle 0.24 nA at ff_hot, `signoff sim signoff/opabias.toml cmp --corner ff_hot`).
+
+## Comparator (opabias_cmp)
+
+- **Decisions not monotonic in INP; trip points with the pin and with an ideal source
+  3.7 mV apart.** The tail was four 0.42/8 devices in series with the pair's common
+  source floating near 0.8 V; the pair's gate charge (about 20 fC) dipped INN only when
+  INP came from an ideal source. Fix: the pair's gates are sampled onto 0.3 pF and held
+  during the strobe, one 0.42/4 tail, the common source precharged to VDD.
+- **A 3 mV dip on the pin when CLK fell.** The input switches reconnected while the
+  common source was still low and the channels still held the gates' charge. Fix: the
+  common source precharged to VDD and the reconnect delayed about 14 ns by an RC
+  (100 kOhm res_high_po into 0.2 pF): the dip is now 0.05 mV.
+- **The bench saw a 1 mV hysteresis that the circuit has not.** With 2 to 5 ns time
+  steps the latch's regeneration was not resolved. Fix: at most 0.2 ns during strobes
+  (cmp and trim benches); 0.05 ns moves the trip point by less than the search's step.
+- **The SR latch started metastable.** Its operating point with both inputs high is
+  symmetric, so the first strobes read an undefined OUT. Fix: the benches start it with
+  `.ic` at OUT = 0 (a bench statement; the block has no ideal element).
+
+## Buffer and sinks (opabias_buf, opabias_sinks)
+
+- **The buffer was judged at the wrong bias (second review, case 1).** The kick and ac
+  benches fed the buffer an ideal 10.5 uA, but its bias is VBP, the untrimmed I0
+  (0.72x to 1.38x of tt). Fix: VBP from an opabias_ref instance in kick, ac and sinks;
+  the buffer current is then 92 to 178 uA over the corners.
+- **Tail headroom at ss_hot.** With the real bias the tail had 46 mV over Vdsat. Fix: the
+  bias unit's W/L from 4 to 8: 67 mV.
+- **Phase margin at the hot corners 60.5 to 61.7 deg.** The nulling resistor (2 kOhm) put
+  the zero too high to offset the output pole with the line load. Fix: Rz about 2.9 kOhm
+  (about twice 1/gm2): 68.4 to 79.9 deg.
+- **REXT mirror cascode at ff_hot with 51 mV of margin.** The lvt cascode's Vsg falls to
+  0.32 V. Fix: the self-bias resistor from l=16 to l=14, sharing the margin with the
+  mirror device: 65 and 72 mV.
+- **An 8 mV kick on VCN, settling in 56 ns at the hot corners.** The column cascodes'
+  gate-drain overlap. Fix: cascode W from 8 to 4 (Vdsat at most 119 mV): 4 mV, settling
+  in 22 to 31 ns.
+- **Phase margin read 1 deg optimistic.** The loop break left the input gate off the
+  output node. Fix: Middlebrook's double injection, checked on a circuit with a known
+  answer.
+- **A failed measure could leave a default figure in kick.** Fix: every measure starts
+  from a sentinel, and a run with one that did not fire prints no figure and exits 1.
+
+## SAR and d_cosim
+
+- **d_cosim could not find the library under a path with capitals.** ngspice lowers the
+  case of an unquoted string. Fix: the `simulation=` path stays in double quotes.
+- **The d_cosim smoke bench read zero bit levels.** v(vdd) was not saved, so the levels
+  could not be scaled. Fix: v(vdd) in `.save`.
+- **The RTL bench's HALF check failed on thresholds exactly on a code.** A target on a
+  code boundary gives the +1/2 LSB end of the interval, which the [-1/2, +1/2) bound
+  excludes. Fix: the thresholds lie off the code grid, as a real current does.
+
+## Benches
+
+- **cal: `meas ... at=` the last time point is out of interval.** Fix: end values are
+  read from the last point of the vector.
+- **trim: a vector named like a node.** After an analysis, `let code = ...` wrote the
+  node `code`'s vector of that plot, so the search read back the code source's own
+  voltage. Fix: the search's state has names no node has, made before the first
+  analysis (in the constants plot, which every later plot shares).
+- **trim: a DC sweep of all 128 codes of the whole top took about 1 s a point.** Newton
+  fails at every point and gmin stepping finishes it; the cascoded master diode of the
+  sinks causes it (replacing its cascode by a resistor converged in 1.4 s for the whole
+  sweep; the core alone converges at once). Fix for now: the trim bench simulates only
+  the codes that the search visits (seven trials, the chosen code with HALF, its step);
+  the 128-code sweep stays in the dac bench.
