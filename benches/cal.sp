@@ -15,11 +15,14 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 *   code        final code; range: 1 when RANGE is high at the end
 *   idac_ua     DAC output (ITRIM) from the drop across the master's strap resistor
 *   kick_mv     worst dip of REXT within 400 ns of a strobe's rising edge (D3)
-*   settle_lsb  worst REXT residue at a strobe against its settled value, in LSB (D6);
-*               the settled value is extrapolated from the 1 us before the strobe as a
-*               single exponential (ratio of two successive 0.5 us differences)
+*   settle_lsb  worst REXT residue at a strobe against its settled value, in LSB (D6):
+*               REXT at each strobe's rising edge against the operating point of the
+*               same circuit at that strobe's code (HALF off) and VDD, taken after the
+*               transient with the SAR's outputs replaced by that code; the LSB is the
+*               final REXT voltage over (76 + code + 1/2)
 .include ../blocks/opabias_analog.sp
 .include sar_dcosim.sp
+.include codebits.sp
 
 .param tramp = 1u
 .param trel = 0
@@ -49,9 +52,24 @@ Vc5 col5 0 1.0
 Vc6 col6 0 1.0
 Vc7 col7 0 1.0
 
-Xdut vdd 0 rext vref cmp_clk d0 d1 d2 d3 d4 d5 d6 half cmp_out
+Xdut vdd 0 rext vref cmp_clk a0 a1 a2 a3 a4 a5 a6 ahalf cmp_out
 + col0 col1 col2 col3 col4 col5 col6 col7 opabias_analog
 Xsar vdd 0 clk rst_n cmp_out d0 d1 d2 d3 d4 d5 d6 half cmp_clk done range opabias_sar_ng
+
+* The code reaches the analog top from the SAR, or, after the transient, from a forced
+* code (fcode, fhin) for the operating points that give each strobe's settled REXT.
+Vforce force 0 0
+Vfcode fcode 0 0
+Vfhin fhin 0 0
+Xforce vdd 0 fcode fhin f0 f1 f2 f3 f4 f5 f6 fhalf codebits
+Ba0 a0 0 v = v(force) > 0.5 ? v(f0) : v(d0)
+Ba1 a1 0 v = v(force) > 0.5 ? v(f1) : v(d1)
+Ba2 a2 0 v = v(force) > 0.5 ? v(f2) : v(d2)
+Ba3 a3 0 v = v(force) > 0.5 ? v(f3) : v(d3)
+Ba4 a4 0 v = v(force) > 0.5 ? v(f4) : v(d4)
+Ba5 a5 0 v = v(force) > 0.5 ? v(f5) : v(d5)
+Ba6 a6 0 v = v(force) > 0.5 ? v(f6) : v(d6)
+Bah ahalf 0 v = v(force) > 0.5 ? v(fhalf) : v(half)
 
 .save v(vdd) v(rext) v(rst_n) v(cmp_clk) v(done) v(range) v(half) i(vdd)
 + v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.itrim) v(xdut.vbnm)
@@ -59,8 +77,18 @@ Xsar vdd 0 clk rst_n cmp_out d0 d1 d2 d3 d4 d5 d6 half cmp_clk done range opabia
 
 .control
 set num_threads=1
-run
+* made before the first analysis (constants plot): read and written by every later plot
+let tsk = vector(7)
+let vdk = vector(7)
+let cdk = vector(7)
+let v0k = vector(7)
+let res = 0
+let kick = 0
+let lsbv = 0
 let bad = 0
+let k = 1
+let vset = 0
+run
 let n = length(time)
 let tend = time[n-1]
 let vend = v(vdd)[n-1]
@@ -101,43 +129,26 @@ if hend < vh
   echo cal: HALF is not on at the end
   let bad = 1
 end
-* strobes: kick and settling residue at each of the seven
+* strobes: kick and the code, VDD and REXT at each of the seven rising edges
 let lsbv = vrx / (76 + code + 0.5)
-let kick = 0
-let res = 0
-let k = 1
 while k <= 7
   meas tran ts when v(cmp_clk)=$&vh rise=$&k
   let tk4 = ts + 400n
-  let tm1 = ts - 0.5u
-  let tm2 = ts - 1u
   meas tran v0 find v(rext) at=$&ts
-  meas tran v1 find v(rext) at=$&tm1
-  meas tran v2 find v(rext) at=$&tm2
   meas tran vmin min v(rext) from=$&ts to=$&tk4
+  meas tran vdts find v(vdd) at=$&ts
+  meas tran cts find c at=$&ts
   if v0 - vmin > kick
     let kick = v0 - vmin
   end
-  let d1 = v0 - v1
-  let d2 = v1 - v2
-  let r = 0
-  if abs(d2) > 1e-9
-    let r = d1 / d2
-  end
-  if r < 0
-    let r = 0
-  end
-  if r > 0.95
-    let r = 0.95
-  end
-  let rk = abs(d1 * r / (1 - r))
-  if rk > res
-    let res = rk
-  end
+  let tsk[k-1] = ts
+  let vdk[k-1] = vdts
+  let cdk[k-1] = floor(cts + 0.5)
+  let v0k[k-1] = v0
   let k = k + 1
 end
 let kick_mv = kick * 1000
-let settle_lsb = res / lsbv
+* the transient's figures, printed before the operating points change the plot
 echo irext_ua = $&irext_ua
 echo t_cal_us = $&t_cal_us
 echo idd_ua = $&idd_ua
@@ -145,6 +156,29 @@ echo code = $&code
 echo range = $&range
 echo idac_ua = $&idac_ua
 echo kick_mv = $&kick_mv
+* settled REXT at each strobe: the operating point at that strobe's code (HALF off) and
+* VDD, the SAR's outputs replaced by the forced code
+alter vforce dc = 1
+alter vfhin dc = 0
+let k = 0
+while k < 7
+  let fc = cdk[k]
+  let fv = vdk[k]
+  alter vfcode dc = $&fc
+  alter @vdd[pwl] = [ 0 $&fv 1 $&fv ]
+  op
+  let vset = v(rext)
+  let rk = (v0k[k] - vset) / lsbv
+  let kk = k + 1
+  let ck = cdk[k]
+  let vk = vdk[k]
+  echo cal: strobe $&kk at code $&ck, VDD $&vk V: residue $&rk LSB
+  if abs(v0k[k] - vset) > res
+    let res = abs(v0k[k] - vset)
+  end
+  let k = k + 1
+end
+let settle_lsb = res / lsbv
 echo settle_lsb = $&settle_lsb
 if bad > 0
   echo cal: a check failed

@@ -56,8 +56,9 @@ XMV4 VNC2 VNC2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=1 mult=1 ad=0.1218 
 * --- VBPC branch: a diode at the mirror's density (16 units) and a resistor, fed by a
 * cascoded NMOS copy of the VNC diode (2 units, 1.3 uA): VBPC = VBP - 1.3 uA * 300 kOhm,
 * 0.39 V at tt (0.29 V at -40 C to 0.48 V at 85 C; the best drift lies at 0.35 to 0.45 V).
-* The sink is cascoded on VNC2 so VBPC follows VDD, and it copies VNC's branch, not NA, so
-* it pulls VBPC down as soon as VBP is low, even before the NMOS pair conducts.
+* The sink is cascoded on VNC2 so VBPC follows VDD (within 3 mV from 1.62 to 1.98 V; 21 mV
+* at ss_hot, where the sink runs short of headroom at 1.62 V), and it copies VNC's branch,
+* not NA, so it pulls VBPC down as soon as VBP is low, even before the NMOS pair conducts.
 XMB1 XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * res_high_po w=0.35 l=300: 300 kOhm
 XRB XB VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=300
@@ -67,14 +68,14 @@ XMB2 NB VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 m=2 mult=2 ad=0.1218 
 * --- start-up: while the loop is dead, VBP is near VDD, the VNC branch carries nothing and
 * VNC is low: MS3 (a copy of the VNC diode) is off, the weak pull-up MS2 holds SU high and
 * MS1 pulls VBP towards VSS. The mirror then feeds VNC and VNC2, the VBPC sink pulls VBPC
-* down and the loop conducts; MS3 now carries 0.66 uA and pulls SU to VSS, so MS1 is off.
+* down and the loop conducts; MS3 can now sink 0.66 uA and holds SU at VSS, so MS1 is off.
 * MS1 w=0.42 l=2: strong enough to start the loop within the ramp, weak enough that VBP
 * does not overshoot far (the VBPC branch then recovers through its 300 kOhm).
 XMS1 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MS2 (gate on VNC, about 0.75 V when running) is four w=0.42 l=15 in series (L = 60): at
 * most 35 nA flows through MS2 and MS3 at 1.98 V. (l=20 is avoided: its model bin has a
-* negative Pclm at ss.) Alone it is slow: VNC floats up to 0.45 V during a fast ramp (gate
-* coupling) and MS2 then needed 2 us to raise SU at ss_cold.
+* negative Pclm at ss.) Alone it is slow: VNC floats up to 0.48 V during a fast ramp (gate
+* coupling), and SU rose only 2 us after the ramp at ss_cold.
 XMS2A SU VNC S1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2B S1 VNC S2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2C S2 VNC S3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -30,6 +30,12 @@
 //                             then hold, cmp_clk stays low, cmp is ignored, until the
 //                             next reset.
 //
+// rst_n comes from the chip's power-on reset, and its release has a window: no earlier
+// than VDD first reaching 1.62 V (t0; before that the trim path can be starved and a
+// kept bit cannot be undone) and no later than 11 us after t0 (DONE then comes at
+// t0 + 39.9 us, inside the 40 us of the calibration row). The cal bench is run at both
+// ends of the window, for both supply ramps (second review, case 2).
+//
 // cmp needs no synchroniser: it is the output of the comparator's SR latch, which changes
 // only while cmp_clk is high (cycle 14) and holds through precharge, so it is stable for
 // the whole of cycle 15 and at E(s+17), where it is sampled.

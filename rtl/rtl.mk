@@ -16,7 +16,9 @@ SAR_RTL     := $(SAR_ROOT)/rtl/opabias_sar.sv
 SAR_WRAP    := $(SAR_ROOT)/rtl/opabias_sar_cosim.v
 SAR_BUILD   := $(SAR_ROOT)/build/sar
 SAR_LIB     := $(SAR_BUILD)/opabias_sar_cosim.so
-RTL_BUILD   := $(SAR_ROOT)/build/rtl
+# Under signoff each run has its own folder ($SIGNOFF_DIR): runs of the bench at once
+# (a fault reruns it at every corner) must not share one compiled bench.
+RTL_BUILD   := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/rtl,$(SAR_ROOT)/build/rtl)
 RTL_TB      := $(SAR_ROOT)/tests/rtl/tb_opabias_sar.sv
 RTL_TIMEOUT ?= 120
 

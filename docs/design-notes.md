@@ -17,6 +17,34 @@ last within each part.
   the comparator's idle current was 0.35 uA. Fix: every logic PMOS of the comparator at
   l=0.35 (idle 0.24 nA at ff_hot, `signoff sim signoff/opabias.toml cmp --corner ff_hot`).
 
+## Reference (opabias_ref)
+
+- **I0 drifted 0.2% from 1.62 to 1.98 V.** With one NMOS cascode, MN2's drain moved
+  4.4 mV and its DIBL at l=0.25 moved I0. Cascoding the VBPC sink alone made it 0.27%,
+  because VBPC's sag had been partly cancelling it. Fix: a second cascode on MN2
+  (MNC2B on VNC2): the drain moves under 0.9 mV.
+- **Copies drifted 0.2 to 0.3%.** VBPC only 0.18 to 0.32 V under VBP left the l=8 mirror
+  units at 0.33 to 0.39 V of source-drain voltage, barely saturated. Fix: VBPC about
+  0.39 V under VBP (0.35 to 0.45 V works; the lvt threshold at ff_hot bounds it): the
+  DAC's drift at code 64 is at most 0.098% (ss_hot), `signoff sim signoff/opabias.toml
+  dac` at the five corners.
+- **A second, low-current state near 1 uA.** Bias levels set by resistor drops shrank
+  with the current, so the DC solution with MN2 and the cascodes in triode was stable.
+  Fix: the cascode biases come from gate-source drops (a long narrow lvt diode for VNC,
+  a regular-Vt diode for VNC2).
+- **Start-up deadlocks.** VNC's source cascoded on VBPC needed VBPC, which needed VNC;
+  and a detector on NA saw NA rise while the NMOS cascodes were off, with VBPC stuck
+  high. Fix: VNC's source uncascoded; the detector is a copy of the VNC diode, the
+  start-up device pulls VBP to VSS, and the VBPC sink is fed from the VNC branch.
+- **t90 of 3.4 us at ss_cold.** VNC coupled up to 0.48 V during the ramp and the weak
+  pull-up took 2 us to raise the start-up node. Fix: 100 fF from VDD to that node and
+  the start-up device at l=2: t90 0.72 us (startup bench, schematic).
+- **Inversion coefficient 0.100 at ss_cold.** The cold corner is the worst, not the hot
+  one. Fix: MN1's W/L to 1920 (m=96): 0.088.
+- **The ammeter's current swung 0.1 to 14.6 uA in a steady startup run.** The
+  trapezoidal method rang. Fix: gear integration in that bench.
+- **`let x = a > b` wrote a file.** In ngspice's `let`, `>` is redirection. Fix: gt, lt.
+
 ## Comparator (opabias_cmp)
 
 - **Decisions not monotonic in INP; trip points with the pin and with an ideal source

@@ -1,0 +1,89 @@
+# opabias
+
+A self-calibrating 10 uA current reference with a fast column-bias buffer, for the
+column readout of a CMOS image sensor on SKY130 (1.8 V devices). At power-up a SAR
+trims a beta-multiplier reference through a 7-bit PMOS current DAC until the current it
+delivers into an external 100 kOhm REXT makes 1.0 V against a reference; the trimmed
+current then biases eight cascoded column sinks through a unity-gain Miller OTA that
+holds their gate line against comparator kickback. The loop trims what the columns
+get: the REXT current is a mirrored copy of a replica sink on the buffered line.
+
+## Block diagram
+
+```
+ VDD ──┬──────────────┬──────────────────────────────────────────────────────┐
+       │              │                                                      │
+ ┌─────┴──────┐ VBP ┌─┴────────────┐ ITRIM ┌──────────────────────────────────┴──┐
+ │opabias_ref ├────►│ opabias_dac  ├──────►│ opabias_sinks                       │
+ │beta mult.  │     │ 7-bit PMOS   │       │  master diode ──VBNM──┐             │
+ │+ start-up  │     │ current-steer│       │                       │             │
+ └────────────┘     └──▲─────▲─────┘       │  VBN line 2 pF ◄──────┼──┐  VCN line│
+   (opabias_core: ref + DAC)               │   ├─ 8 column sinks ─► COL0..COL7  │
+                       │D[6:0]│HALF        │   └─ replica sink ─► PMOS mirror ─┼─► REXT
+                       │      │            └───────────────────────┼──┼────────┘  (100k ∥ 5 pF)
+ CLK 5 MHz ──►┌────────┴──────┴┐ CMP_CLK  ┌──────────────┐  ┌──────▼──┴───┐        │
+ RST_N ──────►│ opabias_sar    ├─────────►│ opabias_cmp  │  │ opabias_buf │        │
+ DONE, RANGE ◄┤ SystemVerilog  │◄─────────┤ StrongARM,   │  │ Miller OTA, │        │
+              │ (d_cosim)      │ CMP_OUT  │ sampled gates│  │ unity gain  │        │
+              └────────────────┘          └──▲────────▲──┘  └─────────────┘        │
+                           VREF 1.0 V ─ RC ──┘INN     └INP ◄────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+Two commands, from the project's root:
+
+    make sim     # the calibration at the typical corner: whole circuit, SAR in d_cosim,
+                 # both supply ramps; prints irext_ua (the trimmed current), code, t_cal_us
+    make test    # RTL lint, RTL bench and d_cosim smoke run, then
+                 # signoff run signoff/opabias.toml, then the pending list
+
+CI (`.ci/run`) makes a Python virtual environment from `requirements.txt` and runs
+`make test`.
+
+Tools the project needs, all on its machine: **signoff** (the project's sign-off
+command, `signoff help`), ngspice 45 with vlnggen, Verilator, g++, Icarus Verilog,
+Yosys and python3. signoff's last line is its verdict: only **SIGNOFF PASS** is signed
+off. SIGNOFF OPEN means that every item that failed is on the pending list
+(`signoff/pending`), which `make test` prints after the run; SIGNOFF FAIL or ERROR stops
+`make test`.
+
+## Ports
+
+The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
+
+| block | ports |
+|---|---|
+| `opabias_analog` | VDD VSS REXT VREF CMP_CLK D0..D6 HALF CMP_OUT COL0..COL7 |
+| `opabias_sar` | clk rst_n cmp → code[6:0] half cmp_clk done range |
+
+- REXT: 100 kOhm ±0.1% to VSS, with up to 5 pF of pin capacitance. VREF: 1.0 V.
+- CLK: 5 MHz. The search takes 144 cycles from the first clock edge after the release
+  (28.8 us); DONE then holds the code, HALF turns on, the comparator stops.
+- RST_N, from the chip's power-on reset: release it no earlier than VDD first reaching
+  1.62 V (t0) and no later than t0 + 11 us. An earlier release can search on a starved
+  trim path; a later one ends past the 40 us of the calibration row. The calibration
+  rows are run at both ends of that window.
+- RANGE rises with DONE when the code ends at 0 or 127: the trim ran out of range (an
+  open or shorted REXT ends there).
+
+## Repository
+
+| folder | what |
+|---|---|
+| `blocks/` | one SPICE subcircuit a block: `opabias_ref`, `opabias_dac`, `opabias_core`, `opabias_cmp`, `opabias_buf`, `opabias_sinks`, `opabias_analog` |
+| `rtl/` | `opabias_sar.sv`, its d_cosim wrapper, `rtl.mk` (Verilator library, RTL bench, lint) |
+| `benches/` | ngspice decks (cal, cmp, sinks, kick, ac, ref, dac, startup, sar_smoke) and the trim command bench (`trim.py`) |
+| `signoff/` | `opabias.toml`, the copies of the locked limits, `pending` |
+| `tests/` | `rtl/` the SAR's RTL bench; `faults/` planted test bugs |
+| `docs/` | `design-notes.md` (each design failure, cause, fix), `review.md` (the design review's findings and the run that covers each) |
+
+## Not built yet
+
+The core's layout and extraction, the buffer's sizing script, the error-and-noise
+model and its yield record, the SAR's OpenROAD flow, the spread and op benches and the
+datasheet: each is a line of `signoff/pending`, with every row that is not met.
