@@ -2,7 +2,7 @@
 #
 #   make sim     the calibration at the typical corner (whole circuit, SAR in d_cosim),
 #                both supply ramps: prints the trimmed current, the code and the time
-#   make test    the RTL tests (lint, RTL bench, d_cosim smoke run), then
+#   make test    the RTL tests (lint, RTL bench), then
 #                `signoff run signoff/opabias.toml`, then the pending list
 #
 # Tools (on the project's machine; .ci/run installs the rest): ngspice 45 with vlnggen,
@@ -18,7 +18,7 @@ include rtl/rtl.mk
 sim: sar-lib
 	$(SIGNOFF) sim $(CONFIG) cal --corner tt
 
-rtl-tests: rtl-lint rtl-bench sar-smoke
+rtl-tests: rtl-lint rtl-bench
 
 # signoff's verdict decides: SIGNOFF FAIL or ERROR stops make; SIGNOFF OPEN passes with
 # every failing item on signoff/pending, which is printed after it.

@@ -25,6 +25,10 @@ cmp: opabias_cmp trip point, decision time, idle current and kick
 *   each of the two test strobes.
 * - iq_na: mean VDD current with CLK low, 2.0 us to 2.95 us after the last strobe of that
 *   run falls (the circuit has settled), from the transient.
+* - cin_ff: the comparator's capacitance on INP while CLK is low (it adds to the pin's
+*   5 pF in the REXT time constant, D6): ideal source, INP stepped by 10 mV in 1 ns at
+*   20 ns, before the first strobe; the charge into the INP port (through Vim, 0 V),
+*   integrated from 10 ns to 95 ns, over the 10 mV.
 * - Time step at most 0.2 ns: with 2 to 5 ns steps the latch's regeneration is not
 *   resolved and decisions come out wrong (a spurious 1 mV hysteresis); 0.05 ns moves
 *   the trip points by less than the search's resolution. About 30 s a corner.
@@ -38,18 +42,21 @@ Vin vin 0 1.0
 Vstep ramp vin PWL(0 0 1 0)
 Rpin ramp inp 100k
 Cpin inp 0 5p
+* 0 V: the current into the comparator's INP alone (cin_ff)
+Vim inp inpd 0
 Vclk clk 0 PULSE(0 {vdd} 100n 1n 1n 199n 3.2u)
 
-Xdut vdd 0 inp vref clk out opabias_cmp
+Xdut vdd 0 inpd vref clk out opabias_cmp
 * the SR latch has a symmetric, metastable operating point with both inputs high: start it at 0
 .ic v(out)=0
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(out) v(clk) i(vdd) v(xdut.la) v(xdut.lb)
+save v(vdd) v(inp) v(out) v(clk) i(vdd) i(vim) v(xdut.la) v(xdut.lb)
 let bad = 0
 let trip = vector(2)
 let kick = 0
+let cin = 0
 
 * ---- trip point: binary search with the pin (ip = 0), then with the ideal source ----
 let ip = 0
@@ -113,6 +120,30 @@ while ip < 2
   let ip = ip + 1
 end
 
+* ---- capacitance on INP while CLK is low: ideal source (Rpin is 1 Ohm), a 10 mV step
+* at 20 ns, before the first strobe ----
+alter @vstep[pwl] = [ 0 0 20e-9 0 21e-9 10e-3 1 10e-3 ]
+tran 0.1n 95n 0 0.2n
+let qin = -1
+let q0 = -1
+let vi0 = -99
+let vi1 = -99
+meas tran qin integ i(vim) from=10n to=95n
+meas tran q0 integ i(vim) from=10n to=19n
+meas tran vi0 find v(inp) at=19n
+meas tran vi1 find v(inp) at=90n
+if qin = -1 | q0 = -1 | vi0 < -9 | vi1 < -9
+  echo cmp: a measure of the capacitance run did not fire
+  let bad = 1
+end
+* the step must have reached INP whole, the charge must be a capacitor's (positive),
+* and the port must be quiet before the step (a settled operating point)
+if abs(vi1 - vi0 - 10e-3) > 0.1e-3 | qin <= 0 | abs(q0) > 0.01 * abs(qin)
+  echo cmp: capacitance run: no 10 mV step on INP, no charge in, or INP not quiet before it
+  let bad = 1
+end
+let cin = qin / (vi1 - vi0)
+
 * ---- decision time with 1 mV overdrive around the ideal-source trip point ----
 * Rpin is still 1 Ohm: ideal source. Strobes at 0.1, 3.3, 6.5 and 9.7 us; the steps
 * fall half-way between them.
@@ -153,6 +184,10 @@ let tdec = tdr
 if tdf > tdr
   let tdec = tdf
 end
+if cin <= 0
+  echo cmp: the capacitance on INP was not measured
+  let bad = 1
+end
 
 if bad > 0
   echo cmp: a check failed: no figures
@@ -165,12 +200,14 @@ let iq_na = -iavg * 1e9
 let kick_mv = kick * 1000
 * D3: the trip point with the pin's impedance against the ideal-source one
 let pin_shift_mv = abs(offset_mv - offset_ideal_mv)
+let cin_ff = cin * 1e15
 echo offset_mv = $&offset_mv
 echo offset_ideal_mv = $&offset_ideal_mv
 echo t_dec_ns = $&t_dec_ns
 echo iq_na = $&iq_na
 echo kick_mv = $&kick_mv
 echo pin_shift_mv = $&pin_shift_mv
+echo cin_ff = $&cin_ff
 quit 0
 .endc
 .end

@@ -2,7 +2,8 @@ opabias sinks bench: buffer and sinks on the real reference, ideal 10 uA ITRIM, 
 * The buffer's bias comes from an opabias_ref instance at the run's corner (its VBP carries
 * the untrimmed I0: about 0.7x at ss_cold, 1.35x at ss_hot and ff_hot); the master gets the
 * trimmed current, an ideal 10 uA. Columns at 1.0 V; REXT 100 kOhm, so 1.0 V on REXT.
-* The DAC's gates on VBP are left out: they carry no DC current, and this bench is DC only.
+* The DAC's gates on VBP are left out: they carry no DC current, and every figure but
+* ramp_offset_uv is DC (the ramp moves VBP with VDD; the gates' Cgs to VDD moves with it).
 * Figures:
 *   irext_ua, icol_ua (COL0), vbn_v, vcn_v, vrext_v
 *   ratio_err_pct   (I(REXT)/ITRIM - 1) x 100 (inside the trim loop: trimmed out)
@@ -17,12 +18,21 @@ opabias sinks bench: buffer and sinks on the real reference, ideal 10 uA ITRIM, 
 *                   design; the reference is another block's)
 *   compliance_v    COL0's drain swept down from 1.0 V: where its current is 1 % below its
 *                   value at 1.0 V (D8: <= 0.45 V)
+*   ramp_offset_uv  the buffer's offset under a supply ramp: |VBN - VBNM| change, in uV, at
+*                   the end of a 20 mV/us ramp of VDD from {vdd} - 0.1 V to {vdd} (VDD held
+*                   2 us at the lower level first), against its static value at {vdd} (the
+*                   operating point). The D6 budget leaves about 50 uV for it: 0.15 LSB of
+*                   REXT at a strobe taken while VDD still rises. The run also checks that the
+*                   ramp ran as meant and that the line came back to the operating point 23 us
+*                   after the ramp (within 2 uV).
 * Every figure comes from this run; a measure that fails ends the run with exit code 1.
 .include ../blocks/opabias_ref.sp
 .include ../blocks/opabias_buf.sp
 .include ../blocks/opabias_sinks.sp
 
-Vdd vdd 0 {vdd}
+* DC {vdd} for the operating point and the sweep; the transient (ramp_offset_uv) starts at
+* {vdd} - 0.1 V and ramps to {vdd} at 20 mV/us from 2 us to 7 us
+Vdd vdd 0 dc {vdd} pwl(0 {vdd-0.1} 2u {vdd-0.1} 7u {vdd} 30u {vdd})
 Xref vdd 0 vbp vbpc opabias_ref
 Itrim vdd itrim 10u
 Vib vdd vddb 0
@@ -49,6 +59,11 @@ let i0_ua = @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[id]*127/32*ua
 let ibuf_ua = i(vib)*ua
 let sink_vov_mv = (@m.xs.xc0s.msky130_fd_pr__nfet_01v8[vgs] - @m.xs.xc0s.msky130_fd_pr__nfet_01v8[vth])*1000
 let casc_vdsat_mv = @m.xs.xc0c.msky130_fd_pr__nfet_01v8_lvt[vdsat]*1000
+* kept for ramp_offset_uv: the static offset and VDD at the operating point
+let off_static_uv = (v(vbn) - v(vbnm))*1e6
+set offst = "$&off_static_uv"
+let vdd_op = v(vdd)
+set vddop = "$&vdd_op"
 * the reference has started (a dead reference leaves the buffer with no bias)
 if ibuf_ua < 20
   echo "ERROR: buffer current $&ibuf_ua uA: the reference did not start"
@@ -303,5 +318,60 @@ if compliance_v < 0
   quit 1
 end
 echo "compliance_v = $&compliance_v"
+* ---- supply ramp: the buffer's offset while VDD rises at 20 mV/us ----
+* against the static offset at {vdd}: the operating point's, kept above ($offst)
+save vbn vbnm vdd
+tran 10n 30u
+let offs_uv = (v(vbn) - v(vbnm))*1e6
+let nofire = 1e30
+let o_end = nofire
+let o_late = nofire
+let vd_lo = nofire
+let vd_end = nofire
+let ramp_offset_uv = nofire
+meas tran o_end find offs_uv at=7u
+meas tran o_late find offs_uv at=29.9u
+meas tran vd_lo find v(vdd) at=1.99u
+meas tran vd_end find v(vdd) at=7u
+if o_end >= nofire
+  echo "ERROR: ramp_offset_uv: offset at the end of the ramp not measured"
+  quit 1
+end
+if o_late >= nofire
+  echo "ERROR: ramp_offset_uv: offset after the ramp not measured"
+  quit 1
+end
+if vd_lo >= nofire
+  echo "ERROR: ramp_offset_uv: VDD before the ramp not measured"
+  quit 1
+end
+if vd_end >= nofire
+  echo "ERROR: ramp_offset_uv: VDD at the end of the ramp not measured"
+  quit 1
+end
+* the ramp ran as meant: 0.1 V in 5 us, ending at {vdd}
+let ramp_mv = (vd_end - vd_lo)*1e3
+if abs(vd_end - ($vddop)) > 1u
+  echo "ERROR: ramp_offset_uv: VDD at the end of the ramp is $&vd_end V, not $vddop V"
+  quit 1
+end
+if abs(ramp_mv - 100) > 0.01
+  echo "ERROR: ramp_offset_uv: the ramp spans $&ramp_mv mV, not 100 mV"
+  quit 1
+end
+* the transient came back to the operating point: the same state, nothing left over
+let back_uv = o_late - ($offst)
+if abs(back_uv) > 2
+  echo "ERROR: ramp_offset_uv: 23 us after the ramp the offset is $&back_uv uV off the operating point's"
+  quit 1
+end
+let d_uv = o_end - ($offst)
+let ramp_offset_uv = abs(d_uv)
+if ramp_offset_uv >= nofire
+  echo "ERROR: ramp_offset_uv not computed"
+  quit 1
+end
+echo "offset at VDD = $vddop V: static $offst uV, at the end of the 20 mV/us ramp $&o_end uV (change $&d_uv uV), 23 us later $&o_late uV"
+echo "ramp_offset_uv = $&ramp_offset_uv"
 .endc
 .end

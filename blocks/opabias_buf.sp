@@ -1,10 +1,16 @@
-* opabias_buf: unity-gain bias buffer, two-stage Miller OTA.
+* opabias_buf: unity-gain bias buffer, two-stage OTA with cascode (Ahuja) compensation.
 * Used with INP = VBNM (master diode), INN = OUT = VBN (the line); level 0.6 to 0.95 V.
 * Bias from VBP: a PMOS copy of the reference mirror (32 units of I0/127, 2.7 uA at tt)
 * into an NMOS diode; the tail and the second-stage sink are 8x and 40x copies of it.
 * VBP carries the untrimmed I0, so every bias here follows I0: 0.7x at ss_cold, 1.35x at
-* ss_hot and ff_hot. Supply current 131 uA at tt (budget 150 uA), 92 to 181 uA over the
+* ss_hot and ff_hot. Supply current 131 uA at tt (budget 150 uA), 92 to 179 uA over the
 * corners.
+* Supply ramps: D1 and D2 sit a PMOS Vsg under VDD and follow it while OUT holds. A Miller
+* capacitor from D2 to OUT drew Cc x dVDD/dt (60 nA at 20 mV/us) from the first stage, an
+* offset of Cc x dVDD/dt / gm1 (0.25 to 0.42 mV over the corners, 0.49 LSB on REXT at the
+* first strobe of the 100 us ramp). Cc now runs from OUT to X2, the source of an NMOS
+* cascode in the pair's D2 branch, a node set from VSS that does not move with VDD: the
+* offset change under a 20 mV/us ramp is 5 to 10 uV (sinks.ramp_offset_uv).
 
 .subckt opabias_buf VDD VSS INP INN OUT VBP
 
@@ -17,19 +23,30 @@ XPB NB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=32 mult=32 ad=0.1218
 XNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNT TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* ---- first stage: lvt NMOS pair, lvt PMOS mirror load ----
-* pair W=40 L=2 (w=5 m=8): moderate inversion at 10 uA (tt), gm about 0.2 mS; 80 um^2 for
+* ---- first stage: lvt NMOS pair, lvt NMOS cascodes, lvt PMOS mirror load ----
+* pair W=40 L=2 (w=5 m=8): moderate inversion at 9 uA (tt), gm about 0.2 mS; 80 um^2 for
 * about 0.9 mV pair sigma (5.46 mV.um per device)
-XN1 D1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN2 D2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* load W=16 L=2 (w=4 m=4): Vsg 0.68 V at tt, 0.85 V at ss_cold, so the pair's drains
-* sit >= 0.75 V at 1.62 V (D2); 32 um^2, its 10.9 mV.um mismatch adds about 1 mV at the
+XN1 X1 INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN2 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascodes W=20 L=0.5 (w=5 m=4): Vgs 0.53 to 0.62 V, gm 0.17 to 0.24 mS, the Ahuja path's
+* input conductance at X2; short L keeps X2's capacitance (the path's pole) small. They
+* keep 280 mV over Vdsat at ss_hot and 400 mV at ss_cold (D1, D2 at 0.81 V there)
+XNC1 D1 VC X1 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNC2 D2 VC X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* cascode gate VC = TAIL + Vgs of a strongly inverted lvt diode (w=0.42 l=4, 1.3 uA from 16
+* VBP units): X1, X2 sit Vgs(XND) - Vgs(XNC) = 0.18 to 0.37 V above TAIL, so VC tracks the
+* input level and the pair keeps 127 mV over its Vdsat at every corner (least at ff_cold).
+* XND's current returns through the tail: the pair runs on 8 units less it (7 % less).
+XPC VC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* load W=16 L=2 (w=4 m=4): Vsg 0.67 V at tt, 0.81 V at ss_cold, so the cascodes' drains
+* sit >= 0.81 V at 1.62 V (D2); 32 um^2, its 10.9 mV.um mismatch adds about 1 mV at the
 * input through gm_load/gm1 of about 0.4
 XP1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- second stage: lvt PMOS common source, NMOS sink ----
-* XP6 W=24 L=0.5 (w=4 m=6) at 108 uA has the load's Vsg at 10.5 uA within 20 mV at the
+* XP6 W=24 L=0.5 (w=4 m=6) at 108 uA has the load's Vsg at 9 uA within 20 mV at the
 * corners (so the systematic offset stays under 0.2 mV) with gm 0.7 mS and only 12 um^2
 * of gate on D2: a long-L copy of the load would put 2 pF there and pull the second pole
 * under 8 MHz
@@ -38,11 +55,19 @@ XP6 OUT D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=6 mult=6 ad=1.16 as=1
 XN6 OUT NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 m=40 mult=40 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- compensation ----
-* Cc 3 pF MIM (38.6 um square, 2 fF/um^2): UGF = gm1/Cc, 6.5 to 10 MHz over the corners.
-* Rz res_high_po about 2.9 kOhm (w=0.69 l=6), twice 1/gm2 (1.3 to 1.4 kOhm): the LHP zero
-* (about 35 MHz) sits near the output pole of the 5 pF line load and lifts the phase margin
-* at the hot corners from 60 to 69 deg (2 kOhm left the zero too high to help).
-XRZ D2 NZ VSS sky130_fd_pr__res_high_po w=0.69 l=6
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* Cc 3 pF MIM (38.6 um square, 2 fF/um^2) from OUT into X2: its current reaches D2 through
+* XNC2, so it splits the poles as a Miller capacitor does (UGF = gm1/Cc, 6.3 to 10 MHz over
+* the corners) with no feedforward to OUT (no RHP zero, so no nulling resistor). Bottom
+* plate (metal3) on OUT, the line, so its parasitic does not load X2.
+XCC X2 OUT sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* Damper on D2: with the 5 to 7 pF line load far above D2's own 0.1 pF and gm(XNC2) at a
+* quarter of gm(XP6), the two poles above the UGF (X2 through XNC2, and OUT) are a
+* complex pair near 60 MHz with damping about 0.1: without it the gain margin was 11 dB
+* and |T| peaked to -6 dB at 50 MHz. RDMP about 7.1 kOhm at tt (res_high_po w=0.69 l=14)
+* with CDMP 0.5 pF (15.8 um square MIM) loads D2 resistively from about 45 MHz on: gain
+* margin 20 to 24 dB, phase margin 67 to 75 deg over the corners. CDMP goes to VDD, not VSS: D2 follows VDD
+* during a ramp, so a capacitor to VSS would draw 10 nA at 20 mV/us (60 uV of offset).
+XRDMP D2 ND VSS sky130_fd_pr__res_high_po w=0.69 l=14
+XCDMP ND VDD sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 .ends opabias_buf

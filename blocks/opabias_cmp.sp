@@ -6,14 +6,19 @@
 * the same impedance as the REXT pin on INP (100 kOhm with 5 pF), so whatever charge
 * the comparator moves at its inputs moves both alike (design review, D3).
 * The pair's gates GP/GN track INP/INN through switches while CLK is low and are held
-* on 0.3 pF each while it is high. The charge the pair's channels draw as the tail
-* turns on (about 20 fC a side, a 4 mV dip on 5 pF) lands on the held gates, equally
-* on both, and the pins see none of it before the decision: wired straight to the
-* pins, the pair's trip point from an ideal source sat 3.7 mV off the one from the
-* pin (the dip on INN alone); with the held gates the two agree within 0.1 mV.
+* on 30 fF each while it is high. The charge the pair's channels draw as the tail turns
+* on lands on the held gates, equally on both, and the pins see none of it before the
+* decision: wired straight to the pins, the pair's trip point from an ideal source sat
+* 3.7 mV off the one from the pin (the dip on INN alone); held, the two agree within
+* 0.1 mV. The hold capacitors are small because while CLK is low the comparator's
+* capacitance on INP adds to the REXT pin's 5 pF in the settling before each strobe
+* (D6): with 0.3 pF holds it was 0.36 pF, the REXT time constant 0.535 us and the
+* residue of the 32 LSB trial step at the strobe 0.177 LSB (budget 0.15); now it is
+* 87 to 98 fF (cmp bench, cin_ff), REXT tau 0.51 us, residue 0.13 LSB: 30 fF hold,
+* 55 to 60 fF of the pair's gates (off, depleted) and 5 fF of switch.
 * After the decision the tail node P and X/Y are precharged to VDD, which empties the
 * pair's channels and gives the gates their charge back; the switches close 13 to 14 ns
-* later (RC delay), so the pins see almost no kick after the strobe either (0.05 mV).
+* later (RC delay), so the pins see almost no kick after the strobe either (0.045 mV).
 *
 * Internal nodes: INN (filtered reference), GP/GN (held gates), P (pair's common
 * source), X/Y (pair's drains), LA/LB (latch outputs, precharged high; LA falls when
@@ -41,11 +46,16 @@ XS1P GP SWP INP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 XS1N GP SWN INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2P GN SWP INN VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2N GN SWN INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* --- hold capacitors, 0.3 pF each (12.1 um square): the gates drop 75 to 110 mV while
-* --- the pair turns on, instead of 0.45 V without them, which starved the pair and
-* --- doubled the decision time; sqrt(kT/C) with the gate's own 0.1 pF is 0.1 mV a side
-XCH1 GP VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mult=1
-XCH2 GN VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 mult=1
+* --- hold capacitors, 30 fF each (3.72 um square, 15 um2 with the edge growth): on the
+* --- held gates alone (80 to 95 fF a side with the pair's own) the forming channels pull
+* --- the gates down 0.4 to 0.52 V, common-mode, instead of 0.24 V on 0.3 pF; the pair
+* --- still conducts at ss_cold (1 mV decided in 60 ns; 130 ns with no hold capacitor at
+* --- all, 35 ns with 0.3 pF). The input's gain into the pair drops with the gate, so
+* --- the latch's offset weighs about twice as much: 1.04 mV sigma against 0.93 with 0.3
+* --- pF (30 seeds). kT/C: sqrt(kT/C) on about 90 fF is 0.21 mV a side, 0.3 mV between
+* --- the gates at 27 C. Both sides alike: the switches' turn-off charge is common-mode
+XCH1 GP VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 mult=1
+XCH2 GN VSS sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 mult=1
 
 * --- clock: four inverters to CKD, so the switches open (NOR, one gate; SWP, two)
 * --- before the tail turns on (four)
@@ -80,9 +90,10 @@ XI5N SWP SWN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * --- weak inversion (gm/Id high) at the few uA the tail gives
 XM1 X GP P VSS sky130_fd_pr__nfet_01v8 w=9 l=2 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XM2 Y GN P VSS sky130_fd_pr__nfet_01v8 w=9 l=2 m=2 mult=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* --- tail: one 0.42/4, 5 to 8 uA while the pair integrates: CLK to OUT with 1 mV
-* --- overdrive takes 34 ns at ss_cold and 44 ns at ss_hot, well inside the 200 ns
-* --- strobe, with a gentle integration for the pair's gain over the latch's offset
+* --- tail: one 0.42/4, 7 to 12 uA at first, then about 3 uA while the pair integrates
+* --- on its sagging gates: CLK to OUT with 1 mV overdrive takes 60 ns at ss_cold and
+* --- 68 ns at ss_hot, well inside the 200 ns strobe, with a gentle integration for the
+* --- pair's gain over the latch's offset
 XM0 P CKD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- cross-coupled latch: NMOS on X/Y, PMOS to VDD; 2 x (2/0.5) each for matching

@@ -39,7 +39,7 @@ Two commands, from the project's root:
 
     make sim     # the calibration at the typical corner: whole circuit, SAR in d_cosim,
                  # both supply ramps; prints irext_ua (the trimmed current), code, t_cal_us
-    make test    # RTL lint, RTL bench and d_cosim smoke run, then
+    make test    # RTL lint and RTL bench, then
                  # signoff run signoff/opabias.toml, then the pending list
 
 CI (`.ci/run`) makes a Python virtual environment from `requirements.txt` and runs

@@ -62,6 +62,16 @@ last within each part.
 - **The SR latch started metastable.** Its operating point with both inputs high is
   symmetric, so the first strobes read an undefined OUT. Fix: the benches start it with
   `.ic` at OUT = 0 (a bench statement; the block has no ideal element).
+- **REXT residue at the strobe over budget (0.177 LSB at tt, 0.185 at ss_cold).** With
+  CLK low the comparator put 0.36 pF on the pin (its 0.3 pF hold capacitors and the
+  gates), so REXT's time constant was 0.535 us. Fix: 30 fF hold capacitors: 87 to 98 fF
+  on the pin (cmp bench, cin_ff, five corners), residue 0.13 LSB at tt and ss_cold (cal,
+  tramp 1 us).
+- **Without hold capacitors the decision took 100 to 131 ns.** The held gates sagged
+  0.43 to 0.51 V as the channels formed: their own off-state capacitance (about 57 fF)
+  is small against the channel charge. Fix: the 30 fF holds: 37 to 68 ns.
+- **An lvt input pair missed the offset budget** (sigma 1.78 mV over 30 seeds, against
+  1.5). Fix: the regular nfet_01v8 pair kept (2 x 9/2 a side): sigma 1.04 mV.
 
 ## Buffer and sinks (opabias_buf, opabias_sinks)
 
@@ -110,3 +120,6 @@ last within each part.
   sweep; the core alone converges at once). Fix for now: the trim bench simulates only
   the codes that the search visits (seven trials, the chosen code with HALF, its step);
   the 128-code sweep stays in the dac bench.
+- **cmp: figures lost after a later transient.** Vectors made with `let` after a `tran`
+  belong to that run's plot and vanish at the next one. Fix: the comparator bench makes
+  its state before any analysis (as the trim bench does).
