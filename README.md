@@ -4,9 +4,10 @@ A self-calibrating 10 uA current reference with a fast column-bias buffer, for t
 column readout of a CMOS image sensor on SKY130 (1.8 V devices). At power-up a SAR
 trims a beta-multiplier reference through a 7-bit PMOS current DAC until the current it
 delivers into an external 100 kOhm REXT makes 1.0 V against a reference; the trimmed
-current then biases eight cascoded column sinks through a unity-gain Miller OTA that
-holds their gate line against comparator kickback. The loop trims what the columns
-get: the REXT current is a mirrored copy of a replica sink on the buffered line.
+current then biases eight cascoded column sinks through a unity-gain two-stage OTA
+(Miller compensation through a cascode) that holds their gate line against comparator
+kickback. The loop trims what the columns get: the REXT current is a mirrored copy of a
+replica sink on the buffered line.
 
 ## Block diagram
 
@@ -31,7 +32,35 @@ get: the REXT current is a mirrored copy of a replica sink on the buffered line.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/opabias.toml` on 2026-12-25 (verdict SIGNOFF OPEN:
+the two model rows are pending, the model is not built yet). Every transistor figure is
+on the schematic netlists; no layout is drawn or extracted yet. "Five corners" are the
+specification's signoff corners tt, ss_cold, ss_hot, ff_cold and ff_hot; the
+calibration rows run both supply ramps (1 us and 100 us) at each.
+
+| row | limit | result | where |
+|---|---|---|---|
+| trimmed_current (current into REXT after trim) | 9.6 to 10.4 uA | 9.983 uA at tt; 9.975 to 10.037 uA | five corners, both ramps, RST_N at t0 |
+| trimmed_current_2pct (stretch) | 9.8 to 10.2 uA | met, 9.975 to 10.037 uA | as above |
+| calibration_time | at most 40 us | 28.80 to 28.99 us | five corners, both ramps |
+| trimmed_current_late_release | 9.6 to 10.4 uA | 9.975 to 10.037 uA | RST_N at t0 + 11 us, five corners, both ramps |
+| calibration_time_late_release | at most 40 us | 39.80 to 39.99 us | as above |
+| supply_current | at most 400 uA | 212.3 uA | tt, after calibration, columns excluded |
+| trimmed_sigma | at most 0.015 | 0.0025 (mean 9.995 uA, codes 39 to 50) | tt, 30 fixed mismatch seeds, trim bench |
+| kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV: peak 0.55 to 0.63 mV) | five corners, VBP from opabias_ref |
+| phase_margin | at least 55 deg | 67.1 (ff_hot) to 75.1 deg (ss_cold) | five corners, VBP from opabias_ref |
+| startup_time | at most 5 us (extracted core) | 0.72 us at ss_cold, 1 us ramp, on the schematic | five corners, both ramps |
+| model_current, model_code | 1 %, 1 code | not measured: the model is not built (pending) | |
+| strobe_residue (project row, D6) | at most 0.15 LSB | 0.060 to 0.139 LSB | five corners, both ramps |
+| cmp_pin_vs_ideal (project row, D3) | at most 0.5 mV | 0.0001 to 0.056 mV | five corners |
+| cmp_decision (project row) | at most 200 ns | 37 to 68 ns | five corners, 1 mV overdrive |
+| dac_half / dac_drift (project rows, D4, D5) | 0.4 to 0.6 LSB / within 0.1 % | 0.467 to 0.480 LSB / 0.038 to 0.098 % | five corners |
+| column_compliance (project row, D8) | at most 0.45 V | 0.218 to 0.287 V | five corners |
+| ref_weak_inversion (project row, D1) | at most 0.1 | 0.060 to 0.088 | five corners |
+| rtl_failures (project row, RTL bench) | 0 | 0 | 128 thresholds, reset, open and shorted REXT |
+
+The whole table of rows, with each corner's worst, is `build/signoff/opabias/spec/table.md`
+after a run; `signoff/pending` lists what is not met or not built yet.
 
 ## Set-up
 

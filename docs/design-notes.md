@@ -82,8 +82,24 @@ last within each part.
 - **Tail headroom at ss_hot.** With the real bias the tail had 46 mV over Vdsat. Fix: the
   bias unit's W/L from 4 to 8: 67 mV.
 - **Phase margin at the hot corners 60.5 to 61.7 deg.** The nulling resistor (2 kOhm) put
-  the zero too high to offset the output pole with the line load. Fix: Rz about 2.9 kOhm
-  (about twice 1/gm2): 68.4 to 79.9 deg.
+  the zero too high to offset the output pole with the line load. Fix then: Rz about
+  2.9 kOhm (about twice 1/gm2): 68.4 to 79.9 deg. The Miller capacitor and its resistor
+  were later replaced (next two notes).
+- **A ramp offset on the line: 0.49 LSB of REXT residue at the first strobe of the
+  100 us ramp (cal, tt).** The Miller capacitor ran from D2, a PMOS Vsg under VDD that
+  follows VDD while OUT holds, so a ramp drew Cc x dVDD/dt (60 nA at 20 mV/us) from the
+  first stage: an offset of 0.25 to 0.42 mV over the corners while VDD still rose.
+  Fix: cascode (Ahuja) compensation: Cc from OUT to X2, the source of an NMOS cascode in
+  the pair's D2 branch, a node set from VSS. The offset change under a 20 mV/us ramp is
+  4.7 to 9.5 uV over the five corners (sinks bench, ramp_offset_uv) and the residue is
+  0.060 to 0.139 LSB over the five corners and both ramps (row strobe_residue; both from
+  `signoff run signoff/opabias.toml`, 2026-12-25).
+- **With cascode compensation the gain margin fell to 11 dB.** The line's 5 to 7 pF on
+  OUT and X2's pole through the cascode made a complex pair near 60 MHz with damping
+  about 0.1; |T| peaked to -6 dB at 50 MHz. Fix: a damper on D2 (about 7.1 kOhm
+  res_high_po in series with 0.5 pF to VDD, not VSS, so a ramp draws nothing through
+  it): gain margin 20.6 to 23.9 dB, phase margin 67.1 to 75.1 deg over the five
+  corners (ac bench, same run).
 - **REXT mirror cascode at ff_hot with 51 mV of margin.** The lvt cascode's Vsg falls to
   0.32 V. Fix: the self-bias resistor from l=16 to l=14, sharing the margin with the
   mirror device: 65 and 72 mV.
