@@ -7,7 +7,10 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 * the port's window is t0 to t0 + 11 us). The run ends at t0 + 40 us, or 33 us after the
 * release when that is later, so a late release still shows DONE and settles.
 *
-* Figures (every one from this run; a measure that does not fire stops the run):
+* Figures (every one from this run). Every measure starts from a sentinel and every
+* operating point's REXT is read into one, so a measure that does not fire or an
+* operating point that does not converge is caught (a failed meas keeps the vector's
+* old value): the run then prints no figure and exits 1.
 *   irext_ua    current into REXT (its resistor), mean over the last 2 us
 *   t_cal_us    from t0 to DONE or to the last change of the code, whichever is later
 *   idd_ua      VDD current, mean over the last 2 us (columns excluded; the logic's
@@ -88,15 +91,23 @@ let lsbv = 0
 let bad = 0
 let k = 1
 let vset = 0
+let nofire = 1e30
 run
 let n = length(time)
 let tend = time[n-1]
 let vend = v(vdd)[n-1]
 let vh = 0.5 * vend
 * t0 and the release, from the waveforms
+let t0 = nofire
+let trst = nofire
+let tdone = nofire
 meas tran t0 when v(vdd)=1.61838 rise=1
 meas tran trst when v(rst_n)=0.9 rise=1
 meas tran tdone when v(done)=$&vh rise=1
+if t0 >= nofire | trst >= nofire | tdone >= nofire
+  echo cal: VDD did not reach 1.61838 V, or RST_N was not released, or DONE did not rise
+  let bad = 1
+end
 if tdone < trst
   echo cal: DONE rose before the release
   let bad = 1
@@ -114,17 +125,25 @@ end
 let t_cal_us = (tc - t0) * 1e6
 * end values, mean over the last 2 us
 let ta = tend - 2u
+let vrx = nofire
+let iav = nofire
+let vit = nofire
+let vbm = nofire
 meas tran vrx avg v(rext) from=$&ta to=$&tend
 meas tran iav avg i(vdd) from=$&ta to=$&tend
 meas tran vit avg v(xdut.itrim) from=$&ta to=$&tend
 meas tran vbm avg v(xdut.vbnm) from=$&ta to=$&tend
+if vrx >= nofire | iav >= nofire | vit >= nofire | vbm >= nofire
+  echo cal: an end value was not measured
+  let bad = 1
+end
 let hend = v(half)[n-1]
 let rend = v(range)[n-1]
 let irext_ua = vrx / 100e3 * 1e6
 let idd_ua = -iav * 1e6
 * the master's strap (RWM in opabias_sinks) is 10 Ohm
 let idac_ua = (vit - vbm) / 10 * 1e6
-let range = rend gt vh
+let rng = rend gt vh
 if hend < vh
   echo cal: HALF is not on at the end
   let bad = 1
@@ -132,12 +151,21 @@ end
 * strobes: kick and the code, VDD and REXT at each of the seven rising edges
 let lsbv = vrx / (76 + code + 0.5)
 while k <= 7
+  let ts = nofire
+  let v0 = nofire
+  let vmin = nofire
+  let vdts = nofire
+  let cts = nofire
   meas tran ts when v(cmp_clk)=$&vh rise=$&k
   let tk4 = ts + 400n
   meas tran v0 find v(rext) at=$&ts
   meas tran vmin min v(rext) from=$&ts to=$&tk4
   meas tran vdts find v(vdd) at=$&ts
   meas tran cts find c at=$&ts
+  if ts >= nofire | v0 >= nofire | vmin >= nofire | vdts >= nofire | cts >= nofire
+    echo cal: a measure at strobe $&k did not fire
+    let bad = 1
+  end
   if v0 - vmin > kick
     let kick = v0 - vmin
   end
@@ -148,12 +176,16 @@ while k <= 7
   let k = k + 1
 end
 let kick_mv = kick * 1000
+if bad > 0
+  echo cal: a check failed: no figures
+  quit 1
+end
 * the transient's figures, printed before the operating points change the plot
 echo irext_ua = $&irext_ua
 echo t_cal_us = $&t_cal_us
 echo idd_ua = $&idd_ua
 echo code = $&code
-echo range = $&range
+echo range = $&rng
 echo idac_ua = $&idac_ua
 echo kick_mv = $&kick_mv
 * settled REXT at each strobe: the operating point at that strobe's code (HALF off) and
@@ -167,7 +199,12 @@ while k < 7
   alter vfcode dc = $&fc
   alter @vdd[pwl] = [ 0 $&fv 1 $&fv ]
   op
+  let vset = nofire
   let vset = v(rext)
+  if vset >= nofire
+    echo cal: the operating point at strobe $&k did not converge
+    let bad = 1
+  end
   let rk = (v0k[k] - vset) / lsbv
   let kk = k + 1
   let ck = cdk[k]
@@ -178,11 +215,11 @@ while k < 7
   end
   let k = k + 1
 end
-let settle_lsb = res / lsbv
-echo settle_lsb = $&settle_lsb
 if bad > 0
-  echo cal: a check failed
+  echo cal: a check failed: no settle_lsb
   quit 1
 end
+let settle_lsb = res / lsbv
+echo settle_lsb = $&settle_lsb
 .endc
 .end

@@ -28,6 +28,17 @@ bcmp cmp 0 v = v(vdd) * 0.5 * (1 + tanh((v(dac) - 45.3) / 0.01))
 
 .control
 tran 5n 40u
+* every measure starts from a sentinel (a meas that does not fire leaves the vector as it
+* was): one left over stops the run with no figures
+let nofire = 1e30
+let dac_reset = nofire
+let dac_wait = nofire
+let dac_end = nofire
+let half_end = nofire
+let range_end = nofire
+let t_done = nofire
+let vdd_end = nofire
+let t_strobe7 = nofire
 meas tran dac_reset find v(dac) at=0.5u
 meas tran dac_wait find v(dac) at=5u
 meas tran dac_end find v(dac) at=39u
@@ -36,6 +47,13 @@ meas tran range_end find v(range) at=39u
 meas tran t_done when v(done)=0.9 rise=1
 meas tran vdd_end find v(vdd) at=39u
 meas tran t_strobe7 when v(cmp_clk)=0.9 rise=7
+let nbad = (dac_reset ge nofire) + (dac_wait ge nofire) + (dac_end ge nofire)
+let nbad = nbad + (half_end ge nofire) + (range_end ge nofire) + (t_done ge nofire)
+let nbad = nbad + (vdd_end ge nofire) + (t_strobe7 ge nofire)
+if nbad > 0
+  echo sar_smoke: $&nbad measures did not fire: no figures
+  quit 1
+end
 let half_f = half_end / vdd_end
 let range_f = range_end / vdd_end
 let code = floor(dac_end - 0.5*half_f + 0.5)

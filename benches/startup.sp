@@ -1,8 +1,9 @@
 startup: the reference core powering up, code 64, whole-circuit VBP load
-* opabias_core (reference + DAC) alone. VBP also carries the buffer's bias copy (32 mirror
-* units into an NMOS diode, as in opabias_buf), so the reference charges the whole
-* circuit's VBP load. Code 64 (D6 follows VDD; D0..D5 and HALF at VSS), as the SAR holds it
-* during its wait (design review D6). ITRIM runs into an NMOS diode of the sinks' master
+* opabias_core (reference + DAC) alone. VBP also carries the buffer's two bias copies, as
+* in opabias_buf: 32 mirror units into its NMOS diode (nfet_01v8 w=8 l=1) and 16 units into
+* its cascode-gate diode (nfet_01v8_lvt w=0.42 l=4, here to VSS rather than to the tail),
+* so the reference charges the whole circuit's VBP load. Code 64 (D6 follows VDD; D0..D5
+* and HALF at VSS), as the SAR holds it during its wait (design review D6). ITRIM runs into an NMOS diode of the sinks' master
 * size (nfet_01v8 w=8 l=4 m=2), through an ammeter. VDD ramps from 0 to {vdd} in {tramp};
 * t0 is the instant VDD first reaches 0.999 x 1.62 V. The run ends 30 us after the ramp.
 *
@@ -25,9 +26,11 @@ Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 XC vdd 0 0 0 0 0 0 0 d6 0 itrim vbp vbpc opabias_core
 * D6 follows VDD (bench element)
 Ed6 d6 0 vdd 0 1
-* the buffer's bias copy on VBP: 32 units into its NMOS diode
+* the buffer's bias copies on VBP (bench elements, the same devices as in opabias_buf)
 XPB nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPC vc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XND vc vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ITRIM into a master-sized NMOS diode
 Vit itrim itd 0
 XDI itd itd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

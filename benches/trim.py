@@ -27,7 +27,9 @@ from the drop across the master's 10 Ohm strap), err_lsb (REXT at the chosen cod
 HALF on against the trip point, in the LSB just above the code, D4), and gi0_ua (REXT
 current at code 51 with HALF off, where ITRIM is I0: the sample's untrimmed current
 through the path, G x I0).
-Exits non-zero when ngspice fails, a file or a figure is missing, or a check fails.
+Exits non-zero when ngspice fails, a file or a figure is missing, or a check fails
+(every measure and every operating point's reading starts from a sentinel and is
+checked: a failed meas or op would otherwise leave the previous value).
 """
 import os
 import re
@@ -108,11 +110,22 @@ let va = 0
 let vb = 0
 let cl = 0
 let gi0 = 0
+* sentinels: a meas that does not fire, or an operating point that does not converge,
+* leaves a vector's old value; each read starts from nofire and is checked
+let nofire = 1e30
+let vin = 0
+let vout = 0
+let vr = 0
 * 1. REXT at code 64, HALF off, with the far end of REXT at 0 V
 alter vcode dc = 64
 op
+let v64 = nofire
 let v64 = v(rext)
 let vh = 0.5 * v(vdd)
+if v64 >= nofire
+  echo trim: the operating point at code 64 did not converge
+  let bad = 1
+end
 * 2. the trip point: the two ends of the window first, then the bisection
 while k < 12
   if k = 0
@@ -127,8 +140,14 @@ while k < 12
   let vs = lev - v64
   alter vsrc dc = $&vs
   tran 1n 0.6u 0 0.2n
+  let vin = nofire
+  let vout = nofire
   meas tran vin find v(rext) at=200n
   meas tran vout find v(cmpout) at=500n
+  if vin >= nofire | vout >= nofire
+    echo trim: a measure of trial $&k did not fire
+    let bad = 1
+  end
   if k = 0
     if vout > vh
       echo trim: OUT is 1 at the low end of the window
@@ -162,7 +181,13 @@ while w >= 1
   let trial = scode + w
   alter vcode dc = $&trial
   op
-  if v(rext) < trip
+  let vr = nofire
+  let vr = v(rext)
+  if vr >= nofire
+    echo trim: the operating point at trial code $&trial did not converge
+    let bad = 1
+  end
+  if vr < trip
     let scode = trial
   end
   let w = w / 2
@@ -171,8 +196,14 @@ end
 alter vhin dc = 1
 alter vcode dc = $&scode
 op
+let vend = nofire
+let iend = nofire
 let vend = v(rext)
 let iend = (v(xdut.itrim) - v(xdut.vbnm)) / 10
+if vend >= nofire | iend >= nofire
+  echo trim: the operating point at the chosen code with HALF did not converge
+  let bad = 1
+end
 alter vhin dc = 0
 * 5. the local LSB (HALF off): the step above the chosen code, or below it at 127
 let cl = scode
@@ -181,15 +212,22 @@ if scode > 126
 end
 alter vcode dc = $&cl
 op
+let va = nofire
 let va = v(rext)
 let cl = cl + 1
 alter vcode dc = $&cl
 op
+let vb = nofire
 let vb = v(rext)
 * 6. the untrimmed current through the path: code 51, where ITRIM is I0
 alter vcode dc = 51
 op
+let gi0 = nofire
 let gi0 = v(rext)
+if va >= nofire | vb >= nofire | gi0 >= nofire
+  echo trim: an operating point of the LSB or of code 51 did not converge
+  let bad = 1
+end
 echo trip_v = $&trip
 echo code_n = $&scode
 echo vend_v = $&vend
@@ -232,6 +270,9 @@ def main():
         fail("ngspice exited %d; see %s" % (rc, log_path))
     if re.search(r"^Error", log_text, re.M):
         fail("ngspice reported an error; see " + log_path)
+    if re.search(r"DC solution failed|simulation\(s\) aborted|Timestep too small",
+                 log_text):
+        fail("an analysis did not converge; see " + log_path)
     def grab(name, n=1):
         m = re.search(r"^%s = (.+)$" % name, log_text, re.M)
         if not m:

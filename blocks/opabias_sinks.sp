@@ -63,8 +63,8 @@ CC8 VCN_8 VSS 250f
 
 * ---- VCN generator (2 x ITRIM, 2 x 10 uA) ----
 * A unit sink on VBNM (not on VBN: a VCN that followed VBN would move the master's Vds
-* and feed VBN back into the buffer's INP) sets 10.5 uA; an lvt PMOS mirror returns it
-* into a stacked diode: XVT is a unit cascode (the column cascodes' current density and
+* and feed VBN back into the buffer's INP) copies ITRIM (10 uA once trimmed); an lvt
+* PMOS mirror returns it into a stacked diode: XVT is a unit cascode (the column cascodes' current density and
 * body effect), XVB a long device in its linear region whose drop sets the sinks' Vds
 * (about 0.25 V). The full ITRIM (not less) keeps VCN's source impedance low enough that
 * the line's kick (about 4 mV) settles to 2 mV within about 30 ns.

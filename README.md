@@ -47,16 +47,18 @@ calibration rows run both supply ramps (1 us and 100 us) at each.
 | calibration_time_late_release | at most 40 us | 39.80 to 39.99 us | as above |
 | supply_current | at most 400 uA | 212.3 uA | tt, after calibration, columns excluded |
 | trimmed_sigma | at most 0.015 | 0.0025 (mean 9.995 uA, codes 39 to 50) | tt, 30 fixed mismatch seeds, trim bench |
-| kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV: peak 0.55 to 0.63 mV) | five corners, VBP from opabias_ref |
+| kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV: peak 0.54 to 0.63 mV) | five corners, VBP from opabias_ref |
 | phase_margin | at least 55 deg | 67.1 (ff_hot) to 75.1 deg (ss_cold) | five corners, VBP from opabias_ref |
-| startup_time | at most 5 us (extracted core) | 0.72 us at ss_cold, 1 us ramp, on the schematic | five corners, both ramps |
+| startup_time | at most 5 us (extracted core) | 0.73 us at ss_cold, 1 us ramp, on the schematic | five corners, both ramps |
 | model_current, model_code | 1 %, 1 code | not measured: the model is not built (pending) | |
 | strobe_residue (project row, D6) | at most 0.15 LSB | 0.060 to 0.139 LSB | five corners, both ramps |
 | cmp_pin_vs_ideal (project row, D3) | at most 0.5 mV | 0.0001 to 0.056 mV | five corners |
+| cmp_offset_sigma (project row) | sigma at most 1.5 mV | 1.13 mV | tt, the trim bench's 30 samples, INP through the pin |
 | cmp_decision (project row) | at most 200 ns | 37 to 68 ns | five corners, 1 mV overdrive |
 | dac_half / dac_drift (project rows, D4, D5) | 0.4 to 0.6 LSB / within 0.1 % | 0.467 to 0.480 LSB / 0.038 to 0.098 % | five corners |
 | column_compliance (project row, D8) | at most 0.45 V | 0.218 to 0.287 V | five corners |
 | ref_weak_inversion (project row, D1) | at most 0.1 | 0.060 to 0.088 | five corners |
+| ref_startup_off (project row) | at most 100 nA | 0.13 to 35.6 nA | five corners |
 | rtl_failures (project row, RTL bench) | 0 | 0 | 128 thresholds, reset, open and shorted REXT |
 
 The whole table of rows, with each corner's worst, is `build/signoff/opabias/spec/table.md`
@@ -114,5 +116,6 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 ## Not built yet
 
 The core's layout and extraction, the buffer's sizing script, the error-and-noise
-model and its yield record, the SAR's OpenROAD flow, the spread and op benches and the
+model and its yield record, the SAR's OpenROAD flow, the spread and op benches, the
+trim bench's sweep over all 128 codes (it simulates the codes the search visits) and the
 datasheet: each is a line of `signoff/pending`, with every row that is not met.

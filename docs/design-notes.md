@@ -3,6 +3,13 @@
 Each design failure met while building the IP: what was seen, its cause, its fix. Newest
 last within each part.
 
+Where the figures come from: a figure after "Fix:" is one that the final run prints,
+`signoff run signoff/opabias.toml` of 2026-12-25 (schematic netlists, the five corners),
+unless it is marked "(design run)" or names its own run. "(design run)" marks a figure
+read at the time off a `signoff sim` run of one bench, which the final run does not
+print, or which belongs to a design since changed; those were not repeated. The figures
+of each failure itself are from the design runs that showed it.
+
 ## Devices and the kit
 
 - **Units made with `m` alone did not mismatch like units.** `m=N` multiplies the
@@ -22,7 +29,7 @@ last within each part.
 - **I0 drifted 0.2% from 1.62 to 1.98 V.** With one NMOS cascode, MN2's drain moved
   4.4 mV and its DIBL at l=0.25 moved I0. Cascoding the VBPC sink alone made it 0.27%,
   because VBPC's sag had been partly cancelling it. Fix: a second cascode on MN2
-  (MNC2B on VNC2): the drain moves under 0.9 mV.
+  (MNC2B on VNC2): the drain moves under 0.9 mV (design run).
 - **Copies drifted 0.2 to 0.3%.** VBPC only 0.18 to 0.32 V under VBP left the l=8 mirror
   units at 0.33 to 0.39 V of source-drain voltage, barely saturated. Fix: VBPC about
   0.39 V under VBP (0.35 to 0.45 V works; the lvt threshold at ff_hot bounds it): the
@@ -38,7 +45,8 @@ last within each part.
   start-up device pulls VBP to VSS, and the VBPC sink is fed from the VNC branch.
 - **t90 of 3.4 us at ss_cold.** VNC coupled up to 0.48 V during the ramp and the weak
   pull-up took 2 us to raise the start-up node. Fix: 100 fF from VDD to that node and
-  the start-up device at l=2: t90 0.72 us (startup bench, schematic).
+  the start-up device at l=2: t90 0.72 us (startup bench, schematic; 0.73 us with the
+  bench's VBP load brought up to date, below).
 - **Inversion coefficient 0.100 at ss_cold.** The cold corner is the worst, not the hot
   one. Fix: MN1's W/L to 1920 (m=96): 0.088.
 - **The ammeter's current swung 0.1 to 14.6 uA in a steady startup run.** The
@@ -58,7 +66,8 @@ last within each part.
   (100 kOhm res_high_po into 0.2 pF): the dip is now 0.05 mV.
 - **The bench saw a 1 mV hysteresis that the circuit has not.** With 2 to 5 ns time
   steps the latch's regeneration was not resolved. Fix: at most 0.2 ns during strobes
-  (cmp and trim benches); 0.05 ns moves the trip point by less than the search's step.
+  (cmp and trim benches); 0.05 ns moves the trip point by less than the search's step
+  (design run).
 - **The SR latch started metastable.** Its operating point with both inputs high is
   symmetric, so the first strobes read an undefined OUT. Fix: the benches start it with
   `.ic` at OUT = 0 (a bench statement; the block has no ideal element).
@@ -71,20 +80,23 @@ last within each part.
   0.43 to 0.51 V as the channels formed: their own off-state capacitance (about 57 fF)
   is small against the channel charge. Fix: the 30 fF holds: 37 to 68 ns.
 - **An lvt input pair missed the offset budget** (sigma 1.78 mV over 30 seeds, against
-  1.5). Fix: the regular nfet_01v8 pair kept (2 x 9/2 a side): sigma 1.04 mV.
+  1.5; design run of the cmp bench at tt). Fix: the regular nfet_01v8 pair kept
+  (2 x 9/2 a side): sigma 1.04 mV in that design run with 0.3 pF holds; with the 30 fF
+  holds, 1.13 mV over the trim bench's 30 samples (row cmp_offset_sigma; the offset
+  there is taken with INP through the pin).
 
 ## Buffer and sinks (opabias_buf, opabias_sinks)
 
 - **The buffer was judged at the wrong bias (second review, case 1).** The kick and ac
   benches fed the buffer an ideal 10.5 uA, but its bias is VBP, the untrimmed I0
   (0.72x to 1.38x of tt). Fix: VBP from an opabias_ref instance in kick, ac and sinks;
-  the buffer current is then 92 to 178 uA over the corners.
+  the buffer current is then 92 to 178 uA over the corners (kick bench, ibuf_ua).
 - **Tail headroom at ss_hot.** With the real bias the tail had 46 mV over Vdsat. Fix: the
   bias unit's W/L from 4 to 8: 67 mV.
 - **Phase margin at the hot corners 60.5 to 61.7 deg.** The nulling resistor (2 kOhm) put
   the zero too high to offset the output pole with the line load. Fix then: Rz about
-  2.9 kOhm (about twice 1/gm2): 68.4 to 79.9 deg. The Miller capacitor and its resistor
-  were later replaced (next two notes).
+  2.9 kOhm (about twice 1/gm2): 68.4 to 79.9 deg (design run). The Miller capacitor
+  and its resistor were later replaced (next two notes).
 - **A ramp offset on the line: 0.49 LSB of REXT residue at the first strobe of the
   100 us ramp (cal, tt).** The Miller capacitor ran from D2, a PMOS Vsg under VDD that
   follows VDD while OUT holds, so a ramp drew Cc x dVDD/dt (60 nA at 20 mV/us) from the
@@ -102,13 +114,13 @@ last within each part.
   corners (ac bench, same run).
 - **REXT mirror cascode at ff_hot with 51 mV of margin.** The lvt cascode's Vsg falls to
   0.32 V. Fix: the self-bias resistor from l=16 to l=14, sharing the margin with the
-  mirror device: 65 and 72 mV.
+  mirror device: 65 mV (XPCD, ff_hot) and 72 mV (XPD, ss_hot), sinks bench margin lines.
 - **An 8 mV kick on VCN, settling in 56 ns at the hot corners.** The column cascodes'
-  gate-drain overlap. Fix: cascode W from 8 to 4 (Vdsat at most 119 mV): 4 mV, settling
-  in 22 to 31 ns.
+  gate-drain overlap. Fix: cascode W from 8 to 4 (Vdsat at most 119 mV): 4.1 to 4.4 mV,
+  settling in 21.5 to 30.5 ns (kick bench, kick_vcn_mv and vcn_settle_ns).
 - **Phase margin read 1 deg optimistic.** The loop break left the input gate off the
   output node. Fix: Middlebrook's double injection, checked on a circuit with a known
-  answer.
+  answer (design run; that check is not kept as a test).
 - **A failed measure could leave a default figure in kick.** Fix: every measure starts
   from a sentinel, and a run with one that did not fire prints no figure and exits 1.
 
@@ -135,7 +147,18 @@ last within each part.
   sinks causes it (replacing its cascode by a resistor converged in 1.4 s for the whole
   sweep; the core alone converges at once). Fix for now: the trim bench simulates only
   the codes that the search visits (seven trials, the chosen code with HALF, its step);
-  the 128-code sweep stays in the dac bench.
+  the 128-code sweep stays in the dac bench; the trim bench's own sweep is pending
+  (signoff/pending, trim_sweep).
+- **A failed measure or operating point could leave an old value (found in review).**
+  In cal the strobe loop's measures, and in trim each trial's measures, kept the
+  previous strobe's or trial's vector when one did not fire; an operating point that
+  does not converge leaves an empty plot, and a `let` from it keeps the old value
+  silently (tried on a small deck). Fix: in cal, trim and sar_smoke every measure and
+  every operating point's reading starts from a sentinel and is checked; the run then
+  prints no figure and exits 1. trim also fails on "DC solution failed" in its log.
+- **The startup bench's VBP load was out of date (found in review).** It still copied
+  the buffer's first bias diode (w=4) and lacked its cascode-gate copy (16 units).
+  Fix: both copies as in opabias_buf: t90 0.73 us at ss_cold, 1 us ramp (was 0.72).
 - **cmp: figures lost after a later transient.** Vectors made with `let` after a `tran`
   belong to that run's plot and vanish at the next one. Fix: the comparator bench makes
   its state before any analysis (as the trim bench does).
