@@ -1,6 +1,6 @@
 * ref: opabias_ref alone at one corner. A cascoded copy of 127 mirror units (as a DAC group
-* would be, each unit w=0.42 l=8 on VBP under a w=0.42 l=2 cascode on VBPC) into 0.9 V
-* (about where the sinks' master diode holds ITRIM) gives I0.
+* would be: each unit two w=0.84 l=12 in series on VBP, under a w=0.42 l=2 cascode on VBPC)
+* into 0.9 V (about where the sinks' master diode holds ITRIM) gives I0.
 * Figures:
 *   i0_ua      the copy's current at the corner's supply
 *   idd_ua     the reference's own supply current (the copy excluded)
@@ -18,7 +18,8 @@ Vdd vdd 0 {vdd}
 Vir vdd vddr 0
 X1 vddr 0 vbp vbpc opabias_ref
 * I0 copy: 127 units + cascode, drain held at 0.9 V by Vout (bench elements)
-XMO po vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOA pom vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMOB po vbp pom vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMOC out vbpc po vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Vout out 0 0.9
 * replica of MN1 for the weak-inversion gm/Id (bench element, no connection to the block)

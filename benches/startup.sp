@@ -27,9 +27,11 @@ XC vdd 0 0 0 0 0 0 0 d6 0 itrim vbp vbpc opabias_core
 * D6 follows VDD (bench element)
 Ed6 d6 0 vdd 0 1
 * the buffer's bias copies on VBP (bench elements, the same devices as in opabias_buf)
-XPB nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPBA nbm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=32 mult=32 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPBB nb vbp nbm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=32 mult=32 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 m=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPC vc vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCA vcm vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPCB vc vbp vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XND vc vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ITRIM into a master-sized NMOS diode
 Vit itrim itd 0

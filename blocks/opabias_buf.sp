@@ -15,8 +15,10 @@
 .subckt opabias_buf VDD VSS INP INN OUT VBP
 
 * ---- bias: VBP copy into an NMOS diode ----
-* 32 units of the reference's w=0.42 l=8 lvt PMOS (the VBP contract): 32/127 of I0.
-XPB NB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=32 mult=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 32 units of the reference's mirror unit (two lvt PMOS w=0.84 l=12 in series; the VBP
+* contract): 32/127 of I0.
+XPBA NBM VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=32 mult=32 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPBB NB VBP NBM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=32 mult=32 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * unit nfet_01v8 W/L 8 at 2.7 uA (3.7 uA at the hot corners): Vdsat 0.09 V at ss_hot, where
 * VBN is lowest against the lvt pair's Vgs (0.52 V at 13 uA): the tail keeps 66 mV over its
 * Vdsat there (W/L 4 left 46 mV)
@@ -37,7 +39,8 @@ XNC2 D2 VC X2 VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 m=4 mult=4 ad=1.45 as=1.
 * VBP units): X1, X2 sit Vgs(XND) - Vgs(XNC) = 0.18 to 0.37 V above TAIL, so VC tracks the
 * input level and the pair keeps 127 mV over its Vdsat at every corner (least at ff_cold).
 * XND's current returns through the tail: the pair runs on 8 units less it (7 % less).
-XPC VC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPCA VCM VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPCB VC VBP VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XND VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load W=16 L=2 (w=4 m=4): Vsg 0.67 V at tt, 0.81 V at ss_cold, so the cascodes' drains
 * sit >= 0.81 V at 1.62 V (D2); 32 um^2, its 10.9 mV.um mismatch adds about 1 mV at the

@@ -3,8 +3,18 @@
 *
 * I0 = n*Ut*ln(K)/R with K = 8 (MN2 is eight times MN1): 10.5 uA at tt, proportional to
 * T/R over the corners (the architecture, Budgets, untrimmed current).
-* VBP is the gate of the PMOS mirror; one mirror unit is a pfet_01v8_lvt w=0.42 l=8 which
-* carries I0/127 (83 nA at tt); the reference branches take m=127.
+* VBP is the gate of the PMOS mirror. One mirror unit carries I0/127 (83 nA at tt): two
+* pfet_01v8_lvt w=0.84 l=12 in series (A on VDD, B on the drain side; a 0.84/24 device in
+* effect), sized for the DAC's matching (design review R3): 1.05 % current sigma a unit
+* against 3.2 % for the earlier w=0.42 l=8 (150 draws of the kit's mismatch at tt, design
+* run), so the MSB carry's DNL sigma is 0.12 LSB. The stack gets part of its matching from
+* overdrive (gm/Id about 6), the rest from area (20 um2 a unit). A 0.42 wide stack matched
+* as well on half the gate (less load on VBP, faster settling) but needs 0.19 V more Vsg at
+* ss_hot, where the reference's NMOS cascodes, the VBPC sink and the DAC's cascodes then
+* left saturation at 1.62 V. Every copy of VBP (DAC, bias branches, buffer) is
+* made of this unit; a group of N units is `m=N mult=N` on each half, and the layout ties
+* each group's middle nodes together, as the shared middle node of the netlist has it.
+* The reference branches take m=127.
 * VBPC is the gate of every cascode on that mirror (reference, DAC), a pfet_01v8_lvt
 * w=0.42 l=2 unit: VBPC sits about 0.39 V under VBP at tt, so each mirror unit has
 * 0.45 V of source-drain voltage (deep enough in saturation for its output resistance)
@@ -16,10 +26,13 @@
 * Ports: VDD VSS VBP VBPC
 .subckt opabias_ref VDD VSS VBP VBPC
 * --- PMOS mirror, 127 units a branch (lvt: these diodes stack with NMOS, design review D2) ---
-* w=0.42 l=8 unit: strong inversion at 83 nA, long L for output resistance and matching;
-* m=127 mult=127: 127 parallel units, mismatch drawn as for their summed area.
-XMP1 P1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 P2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* unit 2 x (w=0.84 l=12): strong inversion at 83 nA (Vsg 0.78 V at tt, 0.90 V at ss_cold),
+* long L for output resistance and matching; m=127 mult=127 on each half: 127 parallel
+* units, mismatch drawn as for their summed area.
+XMP1A P1M VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1B P1 VBP P1M VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2A P2M VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2B P2 VBP P2M VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * cascodes on VBPC (design review D5), the DAC's cascode unit: P1 and P2 stay at a fixed
 * depth under VDD at any supply. VBP is taken at MC2's drain (low-voltage cascode diode).
 XMC1 NA VBPC P1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -46,32 +59,43 @@ XR1 NS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.0
 * VNC: 8 mirror units (0.66 uA) into a long narrow lvt diode, w=0.42 l=6 (strong
 * inversion): 0.67 to 0.86 V. Its source is uncascoded: the 2 % change of its current over
 * the supply range moves both NMOS drains together, which cancels in the pair.
-XMV1 VNC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV1A VNCM VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMV1B VNC VBP VNCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMV2 VNC VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * VNC2: 8 units into a regular-Vt nfet_01v8 diode, w=0.42 l=12: VNC + 0.19 to 0.27 V (the
 * threshold step between the two device types plus the longer L), so MNC2 keeps its
 * saturation margin whatever the current.
-XMV3 VNC2 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=8 mult=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV3A VNC2M VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMV3B VNC2 VBP VNC2M VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=8 mult=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMV4 VNC2 VNC2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=12 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* --- VBPC branch: a diode at the mirror's density (16 units) and a resistor, fed by a
-* cascoded NMOS copy of the VNC diode (2 units, 1.3 uA): VBPC = VBP - 1.3 uA * 300 kOhm,
+* --- VBPC branch: a diode at the mirror's density (48 units) and a resistor, fed by a
+* cascoded NMOS copy of the VNC diode (6 units, 3.9 uA): VBPC = VBP - 3.9 uA * 100 kOhm,
 * 0.39 V at tt (0.29 V at -40 C to 0.48 V at 85 C; the best drift lies at 0.35 to 0.45 V).
 * The sink is cascoded on VNC2 so VBPC follows VDD (within 3 mV from 1.62 to 1.98 V; 21 mV
 * at ss_hot, where the sink runs short of headroom at 1.62 V), and it copies VNC's branch,
 * not NA, so it pulls VBPC down as soon as VBP is low, even before the NMOS pair conducts.
-XMB1 XB XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 m=16 mult=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* res_high_po w=0.35 l=300: 300 kOhm
-XRB XB VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* 3.9 uA into 100 kOhm, not 1.3 uA into 300 kOhm: VBPC carries about 3 pF of cascode gates,
+* and its RC (0.3 us, was 0.9 us) is in the reference's settling after start-up.
+XMB1A XBM XB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=48 mult=48 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMB1B XB XB XBM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=48 mult=48 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* res_high_po w=0.35 l=100: 100 kOhm
+XRB XB VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=100
 * cascode w=0.42 l=1: short, so the copy below keeps 0.26 V or more
-XMB3 VBPC VNC2 NB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMB2 NB VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 m=2 mult=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB3 VBPC VNC2 NB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMB2 NB VNC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 m=6 mult=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * --- start-up: while the loop is dead, VBP is near VDD, the VNC branch carries nothing and
 * VNC is low: MS3 (a copy of the VNC diode) is off, the weak pull-up MS2 holds SU high and
 * MS1 pulls VBP towards VSS. The mirror then feeds VNC and VNC2, the VBPC sink pulls VBPC
 * down and the loop conducts; MS3 can now sink 0.66 uA and holds SU at VSS, so MS1 is off.
-* MS1 w=0.42 l=2: strong enough to start the loop within the ramp, weak enough that VBP
-* does not overshoot far (the VBPC branch then recovers through its 300 kOhm).
-XMS1 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MS1 w=0.7 l=1: it pulls VBP's 70 pF or so of mirror gates down within the ramp. At w=0.42
+* l=2 VBP took 2 us to come down at ss_hot and t90 was 4.9 us. The overshoot it leaves
+* decays with the loop's own time constant (about 1.2 us: VBP's gate capacitance over the
+* diode's gm, less the loop's positive gain).
+XMS1 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* MS4, as MS1 on VBPC: while SU is high it holds every cascode on, so the mirror conducts
+* as soon as VBP falls (left to the VBPC sink, VBPC came down only 2 us after the ramp at
+* ss_cold and ITRIM stayed at zero until then: t90 3.3 us); off with MS1.
+XMS4 VBPC SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * MS2 (gate on VNC, about 0.75 V when running) is four w=0.42 l=15 in series (L = 60): at
 * most 35 nA flows through MS2 and MS3 at 1.98 V. (l=20 is avoided: its model bin has a
 * negative Pclm at ss.) Alone it is slow: VNC floats up to 0.48 V during a fast ramp (gate
