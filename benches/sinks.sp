@@ -55,7 +55,7 @@ let vcn_v = v(vcn)
 let ratio_err_pct = (irext/10e-6 - 1)*100
 let vrext_v = v(rext)
 let col_rext_err_pct = (icol/irext - 1)*100
-let i0_ua = @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[id]*127/32*ua
+let i0_ua = @m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[id]*127/32*ua
 let ibuf_ua = i(vib)*ua
 let sink_vov_mv = (@m.xs.xc0s.msky130_fd_pr__nfet_01v8[vgs] - @m.xs.xc0s.msky130_fd_pr__nfet_01v8[vth])*1000
 let casc_vdsat_mv = @m.xs.xc0c.msky130_fd_pr__nfet_01v8_lvt[vdsat]*1000
@@ -82,11 +82,11 @@ echo "sink_vov_mv = $&sink_vov_mv"
 echo "casc_vdsat_mv = $&casc_vdsat_mv"
 let mmin = 10
 set mdev = none
-let mg = abs(@m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "margin $&mg xbuf.xpb"
+let mg = abs(@m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xpbb"
 if mg < mmin
   let mmin = mg
-  set mdev = xbuf.xpb
+  set mdev = xbuf.xpbb
 end
 let mg = abs(@m.xbuf.xnb.msky130_fd_pr__nfet_01v8[vds]) - @m.xbuf.xnb.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin $&mg xbuf.xnb"
