@@ -4,8 +4,14 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 * 5 MHz clock; the eight columns held at 1.0 V by their own sources (so the VDD current
 * excludes them); VDD ramps from 0 to {vdd} in {tramp}. t0 is the instant VDD first
 * reaches 0.999 x 1.62 V; RST_N is released at t0 + {trel} (trel = 0 unless a row sets it:
-* the port's window is t0 to t0 + 11 us). The run ends at t0 + 40 us, or 33 us after the
-* release when that is later, so a late release still shows DONE and settles.
+* the port's window is t0 to t0 + 10.9 us). With {phase} = 1 the clock is shifted so that
+* a rising edge comes 2 ns before the release: the SAR's first edge then comes a whole
+* cycle after the release, the worst phase for the calibration time (design review R4). The run ends at t0 + 40 us, or 33 us after t0 + trel when that is later, so a late
+* release still shows DONE and settles.
+* Time step: at most 5 ns ... 20 ns, except from 10 ns before each strobe's rising edge
+* for 260 ns, where a bench source's breakpoints every 0.2 ns hold it there: the latch's
+* decision is resolved only at 0.2 ns (design notes, comparator; design review R5). The
+* run checks that every strobe's first 200 ns were simulated at 0.2 ns or less.
 *
 * Figures (every one from this run). Every measure starts from a sentinel and every
 * operating point's REXT is read into one, so a measure that does not fire or an
@@ -18,6 +24,18 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 *   code        final code; range: 1 when RANGE is high at the end
 *   idac_ua     DAC output (ITRIM) from the drop across the master's strap resistor
 *   kick_mv     worst dip of REXT within 400 ns of a strobe's rising edge (D3)
+*   icol0_ua .. icol7_ua  each column's current (columns at 1.0 V), mean over the last 2 us
+*   icol_worst_pct  the column farthest from 10 uA: its error in %, signed (R1)
+*   final_err_lsb   REXT at the end (HALF on) against the comparator's trip point, in the
+*               LSB at the final code (REXT at code + 1 less REXT at code, HALF off, from
+*               operating points at the final VDD): within [-1/2, +1/2) when every decision
+*               was right (D4, R5). The trip point is found in the same run, after the
+*               calibration: the code held at the final code, the REXT pin moved by a
+*               source at the resistor's far end, one 200 ns strobe a trial from the
+*               operating point (0.2 ns steps from 10 ns before the strobe for 260 ns,
+*               checked), a bisection of the pin's level from 990 to 1010 mV down to
+*               0.04 mV (both ends checked first); the trip point is the pin at the
+*               strobe's rising edge, midway between the last 0 and the last 1.
 *   settle_lsb  worst REXT residue at a strobe against its settled value, in LSB (D6):
 *               REXT at each strobe's rising edge against the operating point of the
 *               same circuit at that strobe's code (HALF off) and VDD, taken after the
@@ -29,20 +47,41 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 
 .param tramp = 1u
 .param trel = 0
+.param phase = 0
 .param rext = 100k
 .param t0 = {0.999 * 1.62 / vdd * tramp}
 .param tstop = {t0 + max(40u, trel + 33u)}
+* tck: the clock's first rising edge (0.1 us, or with phase = 1 so that an edge lands 2 ns
+* before the release); e1: E1, the SAR's first rising clock edge after the release
+.param tck = {phase > 0.5 ? t0 + trel - 2n - floor((t0 + trel - 2n)/0.2u)*0.2u : 0.1u}
+.param e1 = {tck + (floor((t0 + trel - tck)/0.2u) + 1)*0.2u}
 
 * supply ramp; RST_N and CLK follow VDD (a 0/1 V level times VDD)
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
 Vrel rel 0 PWL(0 0 {t0 + trel} 0 {t0 + trel + 1n} 1)
 Brst rst_n 0 v = v(vdd) * v(rel)
-* 5 MHz, rising edges at 0.1 us + k x 0.2 us
-Vck ck1 0 PULSE(0 1 100n 1n 1n 99n 200n)
+* 5 MHz, rising edges at tck + k x 0.2 us; held low until about 1 us before t0 (the SAR's
+* reset is asynchronous and RST_N holds it until t0, so earlier edges only cost time steps
+* in the 100 us ramp)
+.param tck1 = {tck + max(0, floor((t0 - 1u - tck)/0.2u))*0.2u}
+Vck ck1 0 PULSE(0 1 {tck1} 1n 1n 99n 200n)
 Bclk clk 0 v = v(vdd) * v(ck1)
 
-* pin and reference
-Rext rext 0 {rext}
+* breakpoints every 0.2 ns from 10 ns before each strobe (cycle 14 of bit k, E1 + (46 +
+* 16 k) x 0.2 us) for 260 ns: 325 pulses of 0.8 ns, each with four corners
+Vw0 w0 0 PULSE(0 1 {e1 + 46*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw1 w1 0 PULSE(0 1 {e1 + 62*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw2 w2 0 PULSE(0 1 {e1 + 78*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw3 w3 0 PULSE(0 1 {e1 + 94*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw4 w4 0 PULSE(0 1 {e1 + 110*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw5 w5 0 PULSE(0 1 {e1 + 126*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw6 w6 0 PULSE(0 1 {e1 + 142*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+* and from 190 ns for 260 ns: the trip point's one-strobe trials (strobe at 200 ns)
+Vw7 w7 0 PULSE(0 1 190n 0.2n 0.2n 0.2n 0.8n 325)
+
+* pin and reference; the resistor's far end is a source at 0 V but for the trip point
+Rext rext rsrc {rext}
+Vsrc rsrc 0 0
 Cext rext 0 5p
 Vref vref 0 1.0
 * columns at 1.0 V
@@ -55,7 +94,7 @@ Vc5 col5 0 1.0
 Vc6 col6 0 1.0
 Vc7 col7 0 1.0
 
-Xdut vdd 0 rext vref cmp_clk a0 a1 a2 a3 a4 a5 a6 ahalf cmp_out
+Xdut vdd 0 rext vref ack a0 a1 a2 a3 a4 a5 a6 ahalf cmp_out
 + col0 col1 col2 col3 col4 col5 col6 col7 opabias_analog
 Xsar vdd 0 clk rst_n cmp_out d0 d1 d2 d3 d4 d5 d6 half cmp_clk done range opabias_sar_ng
 
@@ -73,9 +112,16 @@ Ba4 a4 0 v = v(force) > 0.5 ? v(f4) : v(d4)
 Ba5 a5 0 v = v(force) > 0.5 ? v(f5) : v(d5)
 Ba6 a6 0 v = v(force) > 0.5 ? v(f6) : v(d6)
 Bah ahalf 0 v = v(force) > 0.5 ? v(fhalf) : v(half)
+* the strobe: from the SAR, or, for the trip point, one 200 ns strobe at 200 ns
+Vfck fck 0 PULSE(0 1 200n 1n 1n 199n 10u)
+Bck ack 0 v = v(force) > 0.5 ? v(vdd) * v(fck) : v(cmp_clk)
+* the comparator's SR latch starts at OUT = 0 (its operating point with both inputs high is
+* metastable)
+.ic v(cmp_out)=0
 
 .save v(vdd) v(rext) v(rst_n) v(cmp_clk) v(done) v(range) v(half) i(vdd)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.itrim) v(xdut.vbnm)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.itrim) v(xdut.vbnm) v(cmp_out)
++ i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7)
 .tran 5n {tstop} 0 20n
 
 .control
@@ -92,6 +138,23 @@ let bad = 0
 let k = 1
 let vset = 0
 let nofire = 1e30
+let icol = vector(8)
+let lo = 0.990
+let hi = 1.010
+let lev = 0
+let vs = 0
+let vlo = 0
+let vhi = 0
+let trial = 0
+let vin = 0
+let vout = 0
+let vfin = 0
+let va = 0
+let vb = 0
+let cl = 0
+let v64 = 0
+let cfin = 0
+let vrxf = 0
 run
 let n = length(time)
 let tend = time[n-1]
@@ -117,6 +180,7 @@ let c = (v(d0) gt 0.5*v(vdd)) + 2*(v(d1) gt 0.5*v(vdd)) + 4*(v(d2) gt 0.5*v(vdd)
 let c = c + 8*(v(d3) gt 0.5*v(vdd)) + 16*(v(d4) gt 0.5*v(vdd)) + 32*(v(d5) gt 0.5*v(vdd))
 let c = c + 64*(v(d6) gt 0.5*v(vdd))
 let code = c[n-1]
+let cfin = code
 let tlast = vecmax((abs(c - code) gt 0.5) * (time ge t0) * time)
 let tc = tdone
 if tlast > tc
@@ -137,9 +201,40 @@ if vrx >= nofire | iav >= nofire | vit >= nofire | vbm >= nofire
   echo cal: an end value was not measured
   let bad = 1
 end
+* each column's current, mean over the last 2 us (columns sink it from their sources)
+let ic0 = nofire
+let ic1 = nofire
+let ic2 = nofire
+let ic3 = nofire
+let ic4 = nofire
+let ic5 = nofire
+let ic6 = nofire
+let ic7 = nofire
+meas tran ic0 avg i(vc0) from=$&ta to=$&tend
+meas tran ic1 avg i(vc1) from=$&ta to=$&tend
+meas tran ic2 avg i(vc2) from=$&ta to=$&tend
+meas tran ic3 avg i(vc3) from=$&ta to=$&tend
+meas tran ic4 avg i(vc4) from=$&ta to=$&tend
+meas tran ic5 avg i(vc5) from=$&ta to=$&tend
+meas tran ic6 avg i(vc6) from=$&ta to=$&tend
+meas tran ic7 avg i(vc7) from=$&ta to=$&tend
+let icol[0] = -ic0 * 1e6
+let icol[1] = -ic1 * 1e6
+let icol[2] = -ic2 * 1e6
+let icol[3] = -ic3 * 1e6
+let icol[4] = -ic4 * 1e6
+let icol[5] = -ic5 * 1e6
+let icol[6] = -ic6 * 1e6
+let icol[7] = -ic7 * 1e6
+if vecmax(abs(icol)) > 1e20
+  echo cal: a column's current was not measured
+  let bad = 1
+end
 let hend = v(half)[n-1]
 let rend = v(range)[n-1]
 let irext_ua = vrx / 100e3 * 1e6
+let vrxf = vrx
+let vfin = vend
 let idd_ua = -iav * 1e6
 * the master's strap (RWM in opabias_sinks) is 10 Ohm
 let idac_ua = (vit - vbm) / 10 * 1e6
@@ -169,6 +264,13 @@ while k <= 7
   if v0 - vmin > kick
     let kick = v0 - vmin
   end
+  * the time step over the strobe's first 200 ns
+  let win = (time ge ts) and (time le ts + 200n)
+  let dtk = vecmax(win[1,n-1] * (time[1,n-1] - time[0,n-2]))
+  if dtk > 0.21n
+    echo cal: the time step reached $&dtk s at strobe $&k (0.2 ns expected)
+    let bad = 1
+  end
   let tsk[k-1] = ts
   let vdk[k-1] = vdts
   let cdk[k-1] = floor(cts + 0.5)
@@ -188,6 +290,32 @@ echo code = $&code
 echo range = $&rng
 echo idac_ua = $&idac_ua
 echo kick_mv = $&kick_mv
+let ick = icol[0]
+echo icol0_ua = $&ick
+let ick = icol[1]
+echo icol1_ua = $&ick
+let ick = icol[2]
+echo icol2_ua = $&ick
+let ick = icol[3]
+echo icol3_ua = $&ick
+let ick = icol[4]
+echo icol4_ua = $&ick
+let ick = icol[5]
+echo icol5_ua = $&ick
+let ick = icol[6]
+echo icol6_ua = $&ick
+let ick = icol[7]
+echo icol7_ua = $&ick
+let ew = icol[0] / 10 - 1
+let k = 1
+while k < 8
+  if abs(icol[k] / 10 - 1) > abs(ew)
+    let ew = icol[k] / 10 - 1
+  end
+  let k = k + 1
+end
+let icol_worst_pct = ew * 100
+echo icol_worst_pct = $&icol_worst_pct
 * settled REXT at each strobe: the operating point at that strobe's code (HALF off) and
 * VDD, the SAR's outputs replaced by the forced code
 alter vforce dc = 1
@@ -221,5 +349,97 @@ if bad > 0
 end
 let settle_lsb = res / lsbv
 echo settle_lsb = $&settle_lsb
+* the final error against the comparator's trip point: the local LSB at the final code
+* (HALF off, final VDD), then the trip point by one-strobe transients from the operating
+* point, the code held at the final code
+alter @vdd[pwl] = [ 0 $&vfin 1 $&vfin ]
+let cl = cfin
+if cfin > 126
+  let cl = 126
+end
+alter vfcode dc = $&cl
+op
+let va = nofire
+let va = v(rext)
+let cl = cl + 1
+alter vfcode dc = $&cl
+op
+let vb = nofire
+let vb = v(rext)
+if va >= nofire | vb >= nofire
+  echo cal: an operating point of the final LSB did not converge
+  quit 1
+end
+if vb - va <= 0
+  echo cal: REXT does not rise by one code at the final code
+  quit 1
+end
+alter vfcode dc = $&cfin
+op
+let v64 = nofire
+let v64 = v(rext)
+if v64 >= nofire
+  echo cal: the operating point at the final code did not converge
+  quit 1
+end
+let k = 0
+while k < 11
+  if k = 0
+    let lev = lo
+  else
+    if k = 1
+      let lev = hi
+    else
+      let lev = 0.5 * (lo + hi)
+    end
+  end
+  let vs = lev - v64
+  alter vsrc dc = $&vs
+  tran 1n 0.52u 0 5n
+  let vin = nofire
+  let vout = nofire
+  meas tran vin find v(rext) at=200n
+  meas tran vout find v(cmp_out) at=500n
+  if vin >= nofire | vout >= nofire
+    echo cal: a measure of trip trial $&k did not fire
+    quit 1
+  end
+  let nt = length(time)
+  let win = (time ge 200n) and (time le 400n)
+  let dtk = vecmax(win[1,nt-1] * (time[1,nt-1] - time[0,nt-2]))
+  if dtk > 0.21n
+    echo cal: the time step reached $&dtk s in trip trial $&k (0.2 ns expected)
+    quit 1
+  end
+  if k = 0
+    if vout > 0.5 * vfin
+      echo cal: OUT is 1 at the low end of the trip window
+      quit 1
+    end
+    let vlo = vin
+  else
+    if k = 1
+      if vout < 0.5 * vfin
+        echo cal: OUT is 0 at the high end of the trip window
+        quit 1
+      end
+      let vhi = vin
+    else
+      if vout > 0.5 * vfin
+        let hi = lev
+        let vhi = vin
+      else
+        let lo = lev
+        let vlo = vin
+      end
+    end
+  end
+  let k = k + 1
+end
+let trip = 0.5 * (vlo + vhi)
+let final_err_lsb = (vrxf - trip) / (vb - va)
+let trip_mv = (trip - 1) * 1000
+echo cal: trip point $&trip_mv mV from VREF, final LSB $&va to $&vb V
+echo final_err_lsb = $&final_err_lsb
 .endc
 .end

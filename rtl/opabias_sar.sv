@@ -32,9 +32,12 @@
 //
 // rst_n comes from the chip's power-on reset, and its release has a window: no earlier
 // than VDD first reaching 1.62 V (t0; before that the trim path can be starved and a
-// kept bit cannot be undone) and no later than 11 us after t0 (DONE then comes at
-// t0 + 39.9 us, inside the 40 us of the calibration row). The cal bench is run at both
-// ends of the window, for both supply ramps (second review, case 2).
+// kept bit cannot be undone) and no later than 10.9 us after t0. DONE comes 144 cycles
+// after the first rising clock edge after the release; released just after an edge, that
+// edge is a whole cycle (0.2 us) later, so the late end leaves DONE at t0 + 39.9 us at any
+// clock phase, inside the 40 us of the calibration row. The cal bench is run at both ends
+// of the window, the late end at that worst phase, for both supply ramps (second review,
+// case 2; review of the first landing, R4).
 //
 // cmp needs no synchroniser: it is the output of the comparator's SR latch, which changes
 // only while cmp_clk is high (cycle 14) and holds through precharge, so it is stable for

@@ -96,9 +96,11 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 - CLK: 5 MHz. The search takes 144 cycles from the first clock edge after the release
   (28.8 us); DONE then holds the code, HALF turns on, the comparator stops.
 - RST_N, from the chip's power-on reset: release it no earlier than VDD first reaching
-  1.62 V (t0) and no later than t0 + 11 us. An earlier release can search on a starved
-  trim path; a later one ends past the 40 us of the calibration row. The calibration
-  rows are run at both ends of that window.
+  1.62 V (t0) and no later than t0 + 10.9 us, at any phase of CLK. An earlier release
+  can search on a starved trim path; a later one can end past the 40 us of the
+  calibration row (released just after a clock edge, the search starts one cycle
+  later). The calibration rows are run at both ends of that window, the late end just
+  after a clock edge.
 - RANGE rises with DONE when the code ends at 0 or 127: the trim ran out of range (an
   open or shorted REXT ends there).
 

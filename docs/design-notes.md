@@ -162,3 +162,39 @@ of each failure itself are from the design runs that showed it.
 - **cmp: figures lost after a later transient.** Vectors made with `let` after a `tran`
   belong to that run's plot and vanish at the next one. Fix: the comparator bench makes
   its state before any analysis (as the trim bench does).
+
+## Layout of the core
+
+Figures after "Fix:" are from `signoff run signoff/opabias_core.toml` of 2026-12-25 (the
+core drawn by `layout/opabias_core.py` and extracted by Magic, capacitance only) unless
+marked "(design run)": a `signoff extract` of the core, or the schematic core with the
+extracted wiring capacitors added, run through the startup bench at tt.
+
+- **LVS found 1008 nets against 78.** The cascode array's stubs started at the outer
+  edge of their contact rows and ran away from the mcons, so no cascode reached its
+  tracks. Fix: a stub starts on the far side of its contact and runs across it to the
+  track.
+- **4233 via1 enclosure errors (via.5a).** The stubs ended 0.055 um past the via on
+  three sides. Fix: a stub ends 0.09 um past its via.
+- **Latch-up rules (Magic's LU.2, LU.3): 2640 p-diffusions farther than 15 um from an
+  n-tap, 942 n-diffusions from a p-tap.** The arrays are 100 to 131 um wide and had taps
+  only down their left side. Fix: a tap row (li only, crossed by the met1 stubs) in each
+  gap between array rows and in each routing channel, joined to the strips on the left;
+  the implants are drawn a row at a time, abutting the tap rows' implant.
+- **Implant spacing (lvtn.2, psdm.1) between the cascode and mirror arrays, 0.3 um.**
+  Fix: the same per-row implants.
+- **Gate contact 0.23 um from the p-diffusion (licon.9 + psdm.5a needs 0.235).** Fix: the
+  mirror unit's poly runs 0.49 um left of its diffusion and the contact sits 0.24 um away.
+- **Tap rows' first licon 0.13 um from the strip's (licon.2).** Fix: a tap row's licons
+  start one pitch into the row.
+- **t90 of 5.93 us at tt, 1 us ramp, with the first extracted core (schematic: 0.26 us).**
+  The start-up node SU carried 77 fF of wiring against CSU's 100 fF, so the ramp no
+  longer lifted it enough to turn MS1 on; and VNC, which must stay low until the loop
+  runs, coupled 76 fF to P2 and 42 fF to VBP, which follow VDD in the ramp, so MS3 held SU
+  down. The schematic with the extracted capacitors read the same t90 (5.92 us), 30 fF
+  more on SU alone gave 1.17 us and 77 fF 4.33 us (design runs). Fix: SU's devices
+  (MS1, MS3, MS4, the end of MS2) at the right end of their rows by the bus, CSU between
+  the rows next to them, SU's tracks beside blank slots and its trunk beside blank
+  columns: 19 fF; VNC and VNC2 between VSS shield tracks and beside blank columns: VNC
+  couples 127 fF to VSS, 27 fF to VBP, under 5 fF to P1 and P2. t90 0.40 us at tt (design
+  run).
