@@ -25,8 +25,21 @@ define it: once the core is a listed cell, schematic or extracted, it comes from
   icol0_ua..icol7_ua  every column's current at that operating point (columns at 1.0 V)
   icol_worst_pct  the column furthest from 10 uA: its error in %, signed
 
+The deck runs twice with one mismatch draw (signoff's header fixes the seed; the circuit
+is the same in both runs, only the nodesets differ): pass 1 solves the whole top at code
+51 and prints every node voltage; pass 2 gets a nodeset of each node of the top from it
+and makes the figures, so each of its operating points starts at the sample's own levels
+(HSPICE compatibility solves every operating point from scratch: from rough nodesets alone
+some samples fell to gmin stepping at every HALF-on point). Nodes left out of the
+nodesets: the comparator's (its latch is set by the deck's .ic for the strobes and its
+idle state converges alone) and the DAC's nodes that follow the code (each group's
+cascode drain C0..C6, CH and the bit inverters' outputs DB*, DD*), which a level from
+code 51 would steer the wrong way at other codes. REXT at code 51 in pass 2 must equal
+pass 1's within 20 uV (a different draw moves it by millivolts).
+
 Exits non-zero, with no figure, when ngspice fails or reports an error or a failed
-analysis, a line is missing or unparsed, or a check of the deck fails.
+analysis, a line is missing or unparsed, the two passes disagree, or a check of the deck
+fails.
 """
 import os
 import re
@@ -35,6 +48,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ICOL_TARGET_UA = 10.0
+SAME_DRAW_V = 20e-6
+# nodes not steered in pass 2 (see above), in the core's schematic or extracted names
+UNSTEERED = re.compile(r"^xdut\.xcmp\.|xdac[._](c[0-6h]|d[bd][0-6h])$")
 
 
 def fail(msg):
@@ -46,6 +62,30 @@ def block_text(path):
     """A project file's text without its .include lines (the cells come from signoff)."""
     with open(os.path.join(ROOT, path)) as f:
         return "".join(l for l in f if not l.lower().startswith(".include"))
+
+
+def run_pass(run_dir, deck_path, n, nodesets):
+    """Writes trim_pass.spice for pass n, runs ngspice and returns its log's text."""
+    with open(os.path.join(run_dir, "trim_pass.spice"), "w") as f:
+        f.write("* written by benches/trim.py: pass %d\n%s.control\nlet trim_pass = %d\n.endc\n"
+                % (n, nodesets, n))
+    log_path = os.path.join(run_dir, "trim_ngspice_%d.log" % n)
+    # no time-out here: signoff bounds the bench's run, and the deck's loops are counted
+    with open(log_path, "w") as log:
+        rc = subprocess.run(["ngspice", "-b", deck_path], stdout=log,
+                            stderr=subprocess.STDOUT, cwd=run_dir).returncode
+    with open(log_path) as f:
+        log_text = f.read()
+    if rc != 0:
+        fail("ngspice exited %d in pass %d; see %s" % (rc, n, log_path))
+    if re.search(r"^Error", log_text, re.M | re.I):
+        fail("ngspice reported an error in pass %d; see %s" % (n, log_path))
+    if re.search(r"DC solution failed|simulation\(s\) aborted|Timestep too small|"
+                 r"source stepping failed|no convergence", log_text, re.I):
+        fail("an analysis did not converge in pass %d; see %s" % (n, log_path))
+    if n == 1 and "trim: pass 1 written" not in log_text:
+        fail("pass 1 did not finish; see " + log_path)
+    return log_text
 
 
 def main():
@@ -75,25 +115,38 @@ def main():
     with open(deck_path, "w") as f:
         f.write(deck)
 
-    log_path = os.path.join(run_dir, "trim_ngspice.log")
-    # no time-out here: signoff bounds the bench's run, and the deck's loops are counted
-    with open(log_path, "w") as log:
-        rc = subprocess.run(["ngspice", "-b", deck_path], stdout=log,
-                            stderr=subprocess.STDOUT, cwd=run_dir).returncode
-    with open(log_path) as f:
-        log_text = f.read()
-    if rc != 0:
-        fail("ngspice exited %d; see %s" % (rc, log_path))
-    if re.search(r"^Error", log_text, re.M | re.I):
-        fail("ngspice reported an error; see " + log_path)
-    if re.search(r"DC solution failed|simulation\(s\) aborted|Timestep too small|"
-                 r"source stepping failed|no convergence", log_text, re.I):
-        fail("an analysis did not converge; see " + log_path)
+    # pass 1: the whole top at code 51, every node voltage
+    run_pass(run_dir, deck_path, 1, "")
+    op1 = {}
+    with open(os.path.join(run_dir, "trim_op1.txt")) as f:
+        for line in f:
+            m = re.match(r"^\s*(\S+) = (\S+)\s*$", line)
+            if not m:
+                fail("unparsed line in trim_op1.txt: " + line.strip())
+            op1[m[1]] = float(m[2])
+    steer = {n: v for n, v in op1.items()
+             if n.startswith("xdut.") and "#" not in n and not UNSTEERED.search(n)}
+    if "rext" not in op1 or len(steer) < 20:
+        fail("pass 1 printed %d nodes of the top and %s REXT" % (len(steer), "a" if "rext" in op1 else "no"))
+    # pass 2: the figures, every operating point from the sample's own levels
+    log_text = run_pass(run_dir, deck_path, 2, "".join(
+        ".nodeset v(%s)=%.10g\n" % nv for nv in sorted(steer.items())))
+    m = re.findall(r"^v51 = (\S+)\s*$", log_text, re.M)
+    try:
+        v51_pass2 = float(m[0]) if len(m) == 1 else None
+    except ValueError:
+        v51_pass2 = None
+    if v51_pass2 is None:
+        fail("pass 2 printed no single line v51")
+    if abs(v51_pass2 - op1["rext"]) > SAME_DRAW_V:
+        fail("REXT at code 51: %.7f V in pass 2 against %.7f V in pass 1: not the same draw"
+             % (v51_pass2, op1["rext"]))
+    gmin = len(re.findall(r"gmin stepping completed", log_text, re.I))
 
     def grab(name, n=1):
         m = re.findall(r"^%s = (.*)$" % name, log_text, re.M)
         if len(m) != 1:
-            fail("%d lines %s in %s" % (len(m), name, log_path))
+            fail("%d lines %s in pass 2's log" % (len(m), name))
         vals = m[0].split()
         if len(vals) != n:
             fail("unparsed line: %s = %s" % (name, m[0]))
@@ -136,6 +189,7 @@ def main():
     for k, i in enumerate(icol_ua):
         print("icol%d_ua = %.5f" % (k, i))
     print("icol_worst_pct = %.4f" % ((worst / ICOL_TARGET_UA - 1.0) * 100))
+    print("* pass 2: %d operating points fell to gmin stepping" % gmin)
 
 
 if __name__ == "__main__":

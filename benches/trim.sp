@@ -35,6 +35,16 @@ trim: the trim of one mismatch sample, the whole analog top in one run
 * - itrim = G(c) x Idac(c, HALF on), the current into REXT at the chosen code with HALF;
 *   the whole top's operating point at c with HALF on (columns at 1.0 V) confirms it and
 *   gives every column's current.
+* - Two passes of this deck (trim.py), one sample draw: signoff's header fixes the seed,
+*   and the circuit is the same in both (only nodesets differ), so the second run draws
+*   the same mismatch as the first (trim.py checks REXT at code 51 against pass 1's).
+*   Pass 1 solves the whole top's operating point at code 51 (gmin stepping at most once)
+*   and prints every node voltage; pass 2 gets a nodeset of each node of the top from it
+*   (trim_pass.spice) and runs the figures below. From the rough nodesets alone, HSPICE
+*   compatibility (ngbehavior=hsa) solves each operating point from scratch and, in some
+*   samples, every HALF-on point fell to gmin stepping (about 1 s each on the schematic
+*   core, 269 points in 479 s on the extracted one); from the sample's own levels each
+*   point converges in a few Newton steps.
 * Any check that fails prints its reason, no figure is printed, and the run exits 1.
 
 .include $SIGNOFF_HEADER
@@ -78,9 +88,19 @@ Vf fn 0 0.7
 .nodeset v(xdut.vbn)=0.68 v(xdut.xbuf.d1)={vdd-0.67} v(xdut.xbuf.d2)={vdd-0.67}
 + v(xdut.xbuf.nd)={vdd-0.67} v(xdut.xbuf.tail)=0.17 v(xdut.xbuf.x1)=0.43
 + v(xdut.xbuf.x2)=0.43 v(xdut.xbuf.vc)=1.0 v(xdut.xbuf.nb)=0.6
+* the pass (trim_pass, set in a .control part of its own, run before this one) and in
+* pass 2 the sample's own levels from pass 1, which replace the rough ones above
+.include trim_pass.spice
 
 .control
 set num_threads=1
+* ---- pass 1: the whole top at code 51, every node voltage (read by trim.py) ----
+if trim_pass = 1
+  op
+  print all > trim_op1.txt
+  echo trim: pass 1 written
+  quit 0
+end
 
 * The state lives in the constants plot, made before the first analysis, so every later
 * plot reads and updates the same vectors; no vector has a node's name (see the design
@@ -152,6 +172,8 @@ if v51 >= nofire | itr51 >= nofire | i0 >= nofire
   let bad = 1
 end
 let vh = 0.5 * v(vdd)
+* REXT at code 51 to all its digits: trim.py checks it against pass 1's (the same draw)
+print v51
 let mcode[0] = 51
 let mrext[0] = v51
 let nm = 1

@@ -3,55 +3,15 @@
 Each design failure met while building the IP: what was seen, its cause, its fix. Newest
 last within each part.
 
-Where the figures come from: a figure after "Fix:" is one that the final run prints,
-`signoff run signoff/opabias.toml` of 2026-12-25 (schematic netlists, the five corners),
-unless it is marked "(design run)" or names its own run. "(design run)" marks a figure
-read at the time off a `signoff sim` run of one bench, which the final run does not
-print, or which belongs to a design since changed; those were not repeated. The figures
-of each failure itself are from the design runs that showed it.
-
-## Devices and the kit
-
-- **Units made with `m` alone did not mismatch like units.** `m=N` multiplies the
-  current; only `mult=N` scales the mismatch draw. Fix: every array of N units is
-  `m=N mult=N`; a pair that must mismatch independently is two instances.
-- **A wide single device did not copy a unit.** The narrow-width effect moves the
-  threshold of a w=0.42 unit against a wide device. Fix: copies of the reference's mirror
-  are made of the same w=0.42 l=8 units (DAC, buffer bias).
-- **pfet_01v8 at l=20 failed at ss.** The model bin has a negative Pclm there. Fix: the
-  start-up pull-up is four l=15 devices in series.
-- **Logic PMOS leaked at ff_hot.** pfet_01v8 at l=0.15 leaks about 60 nA/um when off, so
-  the comparator's idle current was 0.35 uA. Fix: every logic PMOS of the comparator at
-  l=0.35 (idle 0.24 nA at ff_hot, `signoff sim signoff/opabias.toml cmp --corner ff_hot`).
-
-## Reference (opabias_ref)
-
-- **I0 drifted 0.2% from 1.62 to 1.98 V.** With one NMOS cascode, MN2's drain moved
-  4.4 mV and its DIBL at l=0.25 moved I0. Cascoding the VBPC sink alone made it 0.27%,
-  because VBPC's sag had been partly cancelling it. Fix: a second cascode on MN2
-  (MNC2B on VNC2): the drain moves under 0.9 mV (design run).
-- **Copies drifted 0.2 to 0.3%.** VBPC only 0.18 to 0.32 V under VBP left the l=8 mirror
-  units at 0.33 to 0.39 V of source-drain voltage, barely saturated. Fix: VBPC about
-  0.39 V under VBP (0.35 to 0.45 V works; the lvt threshold at ff_hot bounds it): the
-  DAC's drift at code 64 is at most 0.098% (ss_hot), `signoff sim signoff/opabias.toml
-  dac` at the five corners.
-- **A second, low-current state near 1 uA.** Bias levels set by resistor drops shrank
-  with the current, so the DC solution with MN2 and the cascodes in triode was stable.
-  Fix: the cascode biases come from gate-source drops (a long narrow lvt diode for VNC,
-  a regular-Vt diode for VNC2).
-- **Start-up deadlocks.** VNC's source cascoded on VBPC needed VBPC, which needed VNC;
-  and a detector on NA saw NA rise while the NMOS cascodes were off, with VBPC stuck
-  high. Fix: VNC's source uncascoded; the detector is a copy of the VNC diode, the
-  start-up device pulls VBP to VSS, and the VBPC sink is fed from the VNC branch.
-- **t90 of 3.4 us at ss_cold.** VNC coupled up to 0.48 V during the ramp and the weak
-  pull-up took 2 us to raise the start-up node. Fix: 100 fF from VDD to that node and
-  the start-up device at l=2: t90 0.72 us (startup bench, schematic; 0.73 us with the
-  bench's VBP load brought up to date, below).
-- **Inversion coefficient 0.100 at ss_cold.** The cold corner is the worst, not the hot
-  one. Fix: MN1's W/L to 1920 (m=96): 0.088.
-- **The ammeter's current swung 0.1 to 14.6 uA in a steady startup run.** The
-  trapezoidal method rang. Fix: gear integration in that bench.
-- **`let x = a > b` wrote a file.** In ngspice's `let`, `>` is redirection. Fix: gt, lt.
+Where the figures come from. In the parts up to "Layout of the core", a figure after
+"Fix:" is one that the first landing's run printed, `signoff run signoff/opabias.toml` of
+2026-12-25 (schematic netlists, the five corners), unless it is marked "(design run)" or
+names its own run; the design has changed since in places (the buffer's sizes, the mirror
+unit, the sinks and the REXT mirror, the drawn core), and the README's results are those of
+the latest run. From "Layout of the core" on, each figure names its run. "(design run)"
+marks a figure read at the time off a `signoff sim` run of one bench, which a full run
+does not print, or which belongs to a design since changed; those were not repeated. The
+figures of each failure itself are from the design runs that showed it.
 
 ## Comparator (opabias_cmp)
 
@@ -198,3 +158,37 @@ extracted wiring capacitors added, run through the startup bench at tt.
   columns: 19 fF; VNC and VNC2 between VSS shield tracks and beside blank columns: VNC
   couples 127 fF to VSS, 27 fF to VBP, under 5 fF to P1 and P2. t90 0.40 us at tt (design
   run).
+
+## Buffer sizing script (sizing/size_buf.py)
+
+Figures from the recorded run of `make size` (docs/sizing-record.md, 2026-12-25 15:30 UTC,
+3 workers, run folder build/sizing) and from `signoff sim` of the ac and kick benches
+with its sizes (out build/signoff/sizing.BENCH_CORNER), unless marked.
+
+- **The buffer was sized by hand.** Fix: sized by the script, by corner pruning over the
+  40 corners: typical alone gave a sizing that failed 14 of the 40 (tail headroom at the
+  hot low-resistor corners, 27.5 mV; offset at the hot high-resistor ones, 0.98 mV); one
+  round on the worst corner of each of 3 k-means clusters plus typical passed all 40, in
+  553 simulations against 1680 for the same search on all 40 corners at once (ratio
+  3.04). Chosen: tail 8 copies of the bias diode, second stage 46, etc. (the block's
+  comments). Over the 40 corners: phase margin 66.4 to 74.4 deg, gain margin 18.2 to
+  22.7 dB, buffer current 145 to 146 uA scaled to I0 = 10.5 uA, systematic offset at most
+  0.497 mV (trimmed out: the offset is inside the loop), least tail margin 64.4 mV. The
+  first passing sizing is not an optimum: against the hand sizing it draws 16 uA more at
+  tt.
+- **41 ngspice processes alive at once.** The first cut kept one process a corner for the
+  whole run, at most --workers of them busy. Fix: at most --workers processes live, one
+  thread and one run folder each; a process holds one corner, loaded once, and takes
+  sizes by alterparam and reset, and moves to another corner only when its corner has no
+  job left in the batch (a load costs 0.4 s with the kit's continuous model files against
+  about 2 s a simulation; 234 loads in the recorded run). This departs from "each corner
+  one process" to hold the process count to the workers.
+- **The record went stale as soon as the chosen sizes were written into the block.** Its
+  digest covered blocks/opabias_buf.sp whole. Fix: the digest is the buffer's circuit
+  with the knobs' sizes as parameters and comments left out.
+- **A test skipped itself without ngspice.** A check that cannot run must fail. Fix: no
+  skip.
+- **VBN settling does not tell sizings apart.** The column step moves VBN's far end by
+  0.62 to 0.73 mV, inside the 2 mV band, so t_settle_ns reads 0 even at 15 deg of phase
+  margin (design run); VCN is not driven by the buffer (21.6 to 30.7 ns whatever the
+  sizing). Both stay as metrics; phase and gain margin carry the loop's stability.
