@@ -26,7 +26,7 @@ Every MOS under the top (xdut) is judged but those a rule below excludes (one re
 rule). Nets are read with the core's inner hierarchy flattened ('xref.p2m' and
 'xref_p2m' are one name).
   stack      its drain is a stack's middle node (a net that is the channel terminal of
-             exactly two MOS of one type with one gate net, and no gate): the source-side
+             exactly two MOS of one model with one gate net, and no gate): the source-side
              part of a series-stacked long device is in triode by design; the stack is
              checked at its drain-side device
   dummy      drain and source on one net: a drawn dummy, no current
@@ -97,7 +97,7 @@ def net(name):
 
 
 def read_listing(path):
-    """Every MOS of the expanded netlist: name -> (type, drain, gate, source, bulk)."""
+    """Every MOS of the expanded netlist: name -> (type, model, drain, gate, source, bulk)."""
     mos = {}
     with open(path) as f:
         for line in f:
@@ -105,10 +105,10 @@ def read_listing(path):
             if not m:
                 continue
             name = m[1]
-            kind = re.search(r"__([np])fet_", name)
-            if not kind:
-                fail("MOS %s of unknown type in %s" % (name, path))
-            mos[name] = (kind[1],) + tuple(net(n) for n in m.groups()[1:5])
+            model = re.search(r"(sky130_fd_pr__([np])fet_\w+)$", name)
+            if not model:
+                fail("MOS %s of unknown model in %s" % (name, path))
+            mos[name] = (model[2], model[1]) + tuple(net(n) for n in m.groups()[1:5])
     return mos
 
 
@@ -174,11 +174,12 @@ def main():
 
     # each device oriented by its current: drain = the end the current leaves by
     dev = {}
-    for name, (kind, d, g, s, b) in mos.items():
+    for name, (kind, model, d, g, s, b) in mos.items():
         vds, vdsat = read[name]
         if vds < 0:
             d, s = s, d
-        dev[name] = dict(kind=kind, d=d, g=g, s=s, margin=abs(vds) - vdsat, vds=vds, vdsat=vdsat)
+        dev[name] = dict(kind=kind, model=model, d=d, g=g, s=s, margin=abs(vds) - vdsat,
+                         vds=vds, vdsat=vdsat)
 
     # the nets the rules read
     channel = {}
@@ -191,7 +192,7 @@ def main():
     for n, names in channel.items():
         if len(names) == 2 and n not in gates:
             a, b = (dev[k] for k in names)
-            if a["kind"] == b["kind"] and a["g"] == b["g"]:
+            if a["model"] == b["model"] and a["g"] == b["g"]:
                 middle.add(n)
     logic_out = {x["d"] for x in dev.values() if x["g"] in BITS} - {"vdd", "0"}
     logic_in = BITS | logic_out

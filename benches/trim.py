@@ -34,8 +34,8 @@ some samples fell to gmin stepping at every HALF-on point). Nodes left out of th
 nodesets: the comparator's (its latch is set by the deck's .ic for the strobes and its
 idle state converges alone) and the DAC's nodes that follow the code (each group's
 cascode drain C0..C6, CH and the bit inverters' outputs DB*, DD*), which a level from
-code 51 would steer the wrong way at other codes. REXT at code 51 in pass 2 must equal
-pass 1's within 20 uV (a different draw moves it by millivolts).
+code 51 would steer the wrong way at other codes. REXT and ITRIM at code 51 in pass 2
+must equal pass 1's within 0.5 mV (a different draw moves REXT by 19 mV, one sigma).
 
 Exits non-zero, with no figure, when ngspice fails or reports an error or a failed
 analysis, a line is missing or unparsed, the two passes disagree, or a check of the deck
@@ -48,7 +48,11 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ICOL_TARGET_UA = 10.0
-SAME_DRAW_V = 20e-6
+# pass 2 against pass 1 at code 51, REXT and ITRIM: up to 33 uV apart where pass 1
+# converged by Newton from the rough nodesets (its tolerance, reltol 1e-3), 0.00 uV where
+# it went through gmin stepping (build/signoff/trim2.all); another draw moves REXT by
+# 19 mV (sigma of G x I0 over the 30 samples)
+SAME_DRAW_V = 0.5e-3
 # nodes not steered in pass 2 (see above), in the core's schematic or extracted names
 UNSTEERED = re.compile(r"^xdut\.xcmp\.|xdac[._](c[0-6h]|d[bd][0-6h])$")
 
@@ -131,16 +135,17 @@ def main():
     # pass 2: the figures, every operating point from the sample's own levels
     log_text = run_pass(run_dir, deck_path, 2, "".join(
         ".nodeset v(%s)=%.10g\n" % nv for nv in sorted(steer.items())))
-    m = re.findall(r"^v51 = (\S+)\s*$", log_text, re.M)
-    try:
-        v51_pass2 = float(m[0]) if len(m) == 1 else None
-    except ValueError:
-        v51_pass2 = None
-    if v51_pass2 is None:
-        fail("pass 2 printed no single line v51")
-    if abs(v51_pass2 - op1["rext"]) > SAME_DRAW_V:
-        fail("REXT at code 51: %.7f V in pass 2 against %.7f V in pass 1: not the same draw"
-             % (v51_pass2, op1["rext"]))
+    for node, vec in (("rext", "v51"), ("xdut.itrim", "itr51")):
+        m = re.findall(r"^%s = (\S+)\s*$" % vec, log_text, re.M)
+        try:
+            v2 = float(m[0]) if len(m) == 1 else None
+        except ValueError:
+            v2 = None
+        if v2 is None:
+            fail("pass 2 printed no single line %s" % vec)
+        if node not in op1 or abs(v2 - op1[node]) > SAME_DRAW_V:
+            fail("%s at code 51: %.7f V in pass 2 against %s V in pass 1: not the same draw"
+                 % (node, v2, op1.get(node)))
     gmin = len(re.findall(r"gmin stepping completed", log_text, re.I))
 
     def grab(name, n=1):

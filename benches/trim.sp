@@ -37,7 +37,8 @@ trim: the trim of one mismatch sample, the whole analog top in one run
 *   gives every column's current.
 * - Two passes of this deck (trim.py), one sample draw: signoff's header fixes the seed,
 *   and the circuit is the same in both (only nodesets differ), so the second run draws
-*   the same mismatch as the first (trim.py checks REXT at code 51 against pass 1's).
+*   the same mismatch as the first (trim.py checks REXT and ITRIM at code 51 against
+*   pass 1's).
 *   Pass 1 solves the whole top's operating point at code 51 (gmin stepping at most once)
 *   and prints every node voltage; pass 2 gets a nodeset of each node of the top from it
 *   (trim_pass.spice) and runs the figures below. From the rough nodesets alone, HSPICE
@@ -172,8 +173,10 @@ if v51 >= nofire | itr51 >= nofire | i0 >= nofire
   let bad = 1
 end
 let vh = 0.5 * v(vdd)
-* REXT at code 51 to all its digits: trim.py checks it against pass 1's (the same draw)
+* REXT and ITRIM at code 51 to all their digits: trim.py checks them against pass 1's
+* (the same draw)
 print v51
+print itr51
 let mcode[0] = 51
 let mrext[0] = v51
 let nm = 1

@@ -6,8 +6,12 @@ trims a beta-multiplier reference through a 7-bit PMOS current DAC until the cur
 delivers into an external 100 kOhm REXT makes 1.0 V against a reference; the trimmed
 current then biases eight cascoded column sinks through a unity-gain two-stage OTA
 (Miller compensation through a cascode) that holds their gate line against comparator
-kickback. The loop trims what the columns get: the REXT current is a mirrored copy of a
-replica sink on the buffered line.
+kickback. The loop trims a copy of what the columns get: the REXT current is a mirrored
+copy of a replica sink on the buffered line, so the buffer's offset and the master's
+mismatch are inside the loop and trimmed out; the mismatch between the replica, the REXT
+mirror and each column is not. Each column's current after trim is measured (cal at the
+five corners, trim over 30 mismatch samples) and held within ±4 % of 10 uA by rows of its
+own.
 
 ## Block diagram
 
@@ -19,7 +23,7 @@ replica sink on the buffered line.
  │beta mult.  │     │ 7-bit PMOS   │       │  master diode ──VBNM──┐             │
  │+ start-up  │     │ current-steer│       │                       │             │
  └────────────┘     └──▲─────▲─────┘       │  VBN line 2 pF ◄──────┼──┐  VCN line│
-   (opabias_core: ref + DAC)               │   ├─ 8 column sinks ─► COL0..COL7  │
+   (opabias_core: ref + DAC, drawn)        │   ├─ 8 column sinks ─► COL0..COL7  │
                        │D[6:0]│HALF        │   └─ replica sink ─► PMOS mirror ─┼─► REXT
                        │      │            └───────────────────────┼──┼────────┘  (100k ∥ 5 pF)
  CLK 5 MHz ──►┌────────┴──────┴┐ CMP_CLK  ┌──────────────┐  ┌──────▼──┴───┐        │
@@ -32,34 +36,52 @@ replica sink on the buffered line.
 
 ## Results
 
-Figures from `signoff run signoff/opabias.toml` on 2026-12-25 (verdict SIGNOFF OPEN:
-the two model rows are pending, the model is not built yet). Every transistor figure is
-on the schematic netlists; no layout is drawn or extracted yet. "Five corners" are the
-specification's signoff corners tt, ss_cold, ss_hot, ff_cold and ff_hot; the
-calibration rows run both supply ramps (1 us and 100 us) at each.
+Figures from `signoff run signoff/opabias.toml` of @@RUN@@ (verdict SIGNOFF OPEN:
+every item that fails is on `signoff/pending`). The reference core (reference, start-up,
+cascode bias and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the
+kit's KLayout deck and netgen LVS (`signoff run signoff/opabias_core.toml`: SIGNOFF PASS),
+and every bench that holds it simulates its extraction (capacitance only); the
+comparator, buffer and sinks are schematics with estimated wire loads. "Five corners" are
+the specification's signoff corners tt, ss_cold, ss_hot, ff_cold and ff_hot; every row
+on the cal bench runs both supply ramps (1 us and 100 us) at each.
 
 | row | limit | result | where |
 |---|---|---|---|
-| trimmed_current (current into REXT after trim) | 9.6 to 10.4 uA | 9.983 uA at tt; 9.975 to 10.037 uA | five corners, both ramps, RST_N at t0 |
-| trimmed_current_2pct (stretch) | 9.8 to 10.2 uA | met, 9.975 to 10.037 uA | as above |
+| trimmed_current (current into REXT after trim) | 9.6 to 10.4 uA | 9.951 to 10.029 uA (10.025 at tt) | five corners, both ramps, RST_N at t0 |
+| trimmed_current_2pct (stretch) | 9.8 to 10.2 uA | met, as above | as above |
 | calibration_time | at most 40 us | 28.80 to 28.99 us | five corners, both ramps |
-| trimmed_current_late_release | 9.6 to 10.4 uA | 9.975 to 10.037 uA | RST_N at t0 + 11 us, five corners, both ramps |
-| calibration_time_late_release | at most 40 us | 39.80 to 39.99 us | as above |
-| supply_current | at most 400 uA | 212.3 uA | tt, after calibration, columns excluded |
-| trimmed_sigma | at most 0.015 | 0.0025 (mean 9.995 uA, codes 39 to 50) | tt, 30 fixed mismatch seeds, trim bench |
-| kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV: peak 0.54 to 0.63 mV) | five corners, VBP from opabias_ref |
-| phase_margin | at least 55 deg | 67.1 (ff_hot) to 75.1 deg (ss_cold) | five corners, VBP from opabias_ref |
-| startup_time | at most 5 us (extracted core) | 0.73 us at ss_cold, 1 us ramp, on the schematic | five corners, both ramps |
+| trimmed_current_late_release | 9.6 to 10.4 uA | 9.951 to 10.028 uA | RST_N at t0 + 10.9 us just after a clock edge, five corners, both ramps |
+| calibration_time_late_release | at most 40 us | 39.90 us | as above |
+| supply_current | at most 400 uA | 229.8 uA | tt, after calibration, columns excluded |
+| trimmed_sigma | sigma/mean at most 0.015 | @@TRIMSIGMA@@ | tt, 30 fixed mismatch seeds, trim bench |
+| kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV) | five corners, VBP from opabias_ref |
+| phase_margin | at least 55 deg | 66.6 (ff_hot) to 74.2 deg (ss_cold) | five corners, VBP from opabias_ref |
+| startup_time | at most 5 us | 2.48 us at worst (ss_hot, 1 us ramp) | extracted core, five corners, both ramps |
 | model_current, model_code | 1 %, 1 code | not measured: the model is not built (pending) | |
-| strobe_residue (project row, D6) | at most 0.15 LSB | 0.060 to 0.139 LSB | five corners, both ramps |
+| column_current (project row, R1) | every column within +-4 % of 10 uA | -0.63 to +0.45 % | five corners, both ramps |
+| column_current_mismatch / column_current_sigma (R1) | +-4 % each sample / sigma/mean at most 0.015 | @@COLMM@@ | tt, the trim bench's 30 samples |
+| final_error (project row, D4, R5) | within +-0.65 LSB of the trip point | -0.44 to +0.49 LSB | five corners, both ramps |
+| strobe_residue (project row, D6, R2) | at most 0.15 LSB | **unmet**: 0.069 to 0.264 LSB, five of ten runs over (pending) | five corners, both ramps |
+| spread_code (project row, D1) | implied code 8 to 119 | @@SPREAD@@ | five corners, untrimmed |
+| op_margin (project row, D2) | at least 50 mV | @@OP@@ | five corners, at the trimmed code |
 | cmp_pin_vs_ideal (project row, D3) | at most 0.5 mV | 0.0001 to 0.056 mV | five corners |
-| cmp_offset_sigma (project row) | sigma at most 1.5 mV | 1.13 mV | tt, the trim bench's 30 samples, INP through the pin |
+| cmp_offset_sigma (project row) | sigma at most 1.5 mV | @@CMPSIG@@ | tt, the trim bench's 30 samples, INP through the pin |
 | cmp_decision (project row) | at most 200 ns | 37 to 68 ns | five corners, 1 mV overdrive |
-| dac_half / dac_drift (project rows, D4, D5) | 0.4 to 0.6 LSB / within 0.1 % | 0.467 to 0.480 LSB / 0.038 to 0.098 % | five corners |
-| column_compliance (project row, D8) | at most 0.45 V | 0.218 to 0.287 V | five corners |
-| ref_weak_inversion (project row, D1) | at most 0.1 | 0.060 to 0.088 | five corners |
-| ref_startup_off (project row) | at most 100 nA | 0.13 to 35.6 nA | five corners |
+| dac_dnl / dac_dnl_mismatch (project rows, R3) | at most 0.45 LSB | 0.0008 LSB at worst / @@DNLMM@@ | five corners / 30 samples at tt (the trim bench's 128-code sweep) |
+| dac_half / dac_drift (project rows, D4, D5) | 0.4 to 0.6 LSB / within 0.1 % | 0.486 to 0.492 LSB / 0.017 to 0.069 % | five corners |
+| column_compliance (project row, D8) | at most 0.45 V | 0.213 to 0.281 V | five corners |
+| ref_weak_inversion / ref_startup_off (project rows, D1) | at most 0.1 / 100 nA | 0.060 to 0.088 / 0.13 to 35.8 nA | five corners |
 | rtl_failures (project row, RTL bench) | 0 | 0 | 128 thresholds, reset, open and shorted REXT |
+
+The untrimmed spread before trim, over the specification's 40 corners (20 PVT corners,
+each with resistors and capacitors both low and both high; `make spread`, record
+`docs/spread-record.md`, run of 2026-12-25 17:04 UTC, schematic netlists): I0 7.35 to
+14.33 uA (0.701 to 1.367 of its 10.48 uA at tt), the current into REXT at the code where
+ITRIM is I0 7.35 to 14.29 uA, implied code 12 to 97.
+
+The buffer's sizes come from `make size` (corner pruning, record `docs/sizing-record.md`):
+553 simulations to a sizing that passes all 40 corners, against 1680 for the same search
+on all 40 corners at once.
 
 The whole table of rows, with each corner's worst, is `build/signoff/opabias/spec/table.md`
 after a run; `signoff/pending` lists what is not met or not built yet.
@@ -68,20 +90,24 @@ after a run; `signoff/pending` lists what is not met or not built yet.
 
 Two commands, from the project's root:
 
-    make sim     # the calibration at the typical corner: whole circuit, SAR in d_cosim,
-                 # both supply ramps; prints irext_ua (the trimmed current), code, t_cal_us
-    make test    # RTL lint and RTL bench, then
-                 # signoff run signoff/opabias.toml, then the pending list
+    make sim     # the calibration at the typical corner: whole circuit with the drawn
+                 # core extracted, SAR in d_cosim, both supply ramps; prints irext_ua
+                 # (the trimmed current), code, t_cal_us
+    make test    # RTL lint and RTL bench, the sizing script's tests, the core drawn and
+                 # extracted, signoff run signoff/opabias_core.toml and
+                 # signoff/opabias.toml, then the pending list
 
 CI (`.ci/run`) makes a Python virtual environment from `requirements.txt` and runs
-`make test`.
+`make test`. Recorded targets, not part of the tests: `make size` (the buffer's sizing,
+docs/sizing-record.md), `make spread` (the untrimmed spread, docs/spread-record.md),
+`make layout-png` (docs/opabias_core.png).
 
 Tools the project needs, all on its machine: **signoff** (the project's sign-off
 command, `signoff help`), ngspice 45 with vlnggen, Verilator, g++, Icarus Verilog,
-Yosys and python3. signoff's last line is its verdict: only **SIGNOFF PASS** is signed
-off. SIGNOFF OPEN means that every item that failed is on the pending list
-(`signoff/pending`), which `make test` prints after the run; SIGNOFF FAIL or ERROR stops
-`make test`.
+Yosys, Magic, Netgen, KLayout with its Python (`$PYTHON_EXE`) and python3. signoff's last
+line is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every
+item that failed is on the pending list (`signoff/pending`), which `make test` prints
+after the run; SIGNOFF FAIL or ERROR stops `make test`.
 
 ## Ports
 
@@ -110,14 +136,16 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 |---|---|
 | `blocks/` | one SPICE subcircuit a block: `opabias_ref`, `opabias_dac`, `opabias_core`, `opabias_cmp`, `opabias_buf`, `opabias_sinks`, `opabias_analog` |
 | `rtl/` | `opabias_sar.sv`, its d_cosim wrapper, `rtl.mk` (Verilator library, RTL bench, lint) |
-| `benches/` | ngspice decks (cal, cmp, sinks, kick, ac, ref, dac, startup, sar_smoke) and the trim command bench (`trim.py`) |
-| `signoff/` | `opabias.toml`, the copies of the locked limits, `pending` |
-| `tests/` | `rtl/` the SAR's RTL bench; `faults/` planted test bugs |
-| `docs/` | `design-notes.md` (each design failure, cause, fix), `review.md` (the design review's findings and the run that covers each) |
+| `benches/` | ngspice decks (cal, cmp, sinks, kick, ac, ref, dac, startup, spread, op, sar_smoke), the trim command bench (`trim.py`), `spread.py` and `benches.mk` (make spread) |
+| `sizing/` | the buffer's corner-pruning sizing script (`size_buf.py`, its reward and corner selector, its ngspice decks), `sizing.mk` (make size) |
+| `layout/` | `opabias_core.py` (the core drawn with klayout.db), `merge_units.py` (joins the extraction's parallel unit transistors), `layout.mk` |
+| `signoff/` | `opabias.toml`, `opabias_core.toml`, the copies of the locked limits, `pending` |
+| `tests/` | `rtl/` the SAR's RTL bench; `sizing/` the sizing script's tests; `faults/` planted test bugs |
+| `docs/` | `design-notes.md` (each design failure, cause, fix), `review.md` (the design reviews' findings and the run that covers each), `sizing-record.md`, `spread-record.md` (generated), `opabias_core.png` (the drawn core) |
 
 ## Not built yet
 
-The core's layout and extraction, the buffer's sizing script, the error-and-noise
-model and its yield record, the SAR's OpenROAD flow, the spread and op benches, the
-trim bench's sweep over all 128 codes (it simulates the codes the search visits) and the
-datasheet: each is a line of `signoff/pending`, with every row that is not met.
+The error-and-noise model and its yield record, the SAR's OpenROAD flow and the
+datasheet (the next issue's work); the comparator, buffer and sinks are not drawn. Not
+met: strobe_residue and op_margin (see `signoff/pending` and the design notes). Each is a
+line of `signoff/pending`.

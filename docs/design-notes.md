@@ -192,3 +192,152 @@ with its sizes (out build/signoff/sizing.BENCH_CORNER), unless marked.
   0.62 to 0.73 mV, inside the 2 mV band, so t_settle_ns reads 0 even at 15 deg of phase
   margin (design run); VCN is not driven by the buffer (21.6 to 30.7 ns whatever the
   sizing). Both stay as metrics; phase and gain margin carry the loop's stability.
+## Review of the first landing (R1 to R5)
+
+Figures of these notes: design runs as marked, and the run named in the README's results
+for the rows named.
+
+- **DAC steps under mismatch: up to 0.98 LSB over the 30 samples (R3).** The w=0.42 l=8
+  mirror unit has a 3.2 % current sigma (150 draws of the kit's mismatch at tt, design
+  run), so the MSB carry's DNL sigma was 0.36 LSB against the 0.45 LSB budget. Fix: the
+  unit is two pfet_01v8_lvt w=0.84 l=12 in series (1.05 % a unit, DNL sigma 0.12 LSB by
+  the same estimate); `mult` on every DAC cascode and switch. A 0.42-wide stack matched
+  as well but needed 0.19 V more Vsg at ss_hot, where the NMOS cascodes and the DAC's
+  cascodes then left saturation at 1.62 V. Row dac_dnl_mismatch holds each of the 30
+  samples to 0.45 LSB.
+- **The larger unit slowed start-up: t90 4.9 us at ss_hot, 3.3 us at ss_cold (design
+  runs, startup bench, 1 us ramp).** VBP carries about 70 pF of mirror gates and VBPC
+  3 pF of cascode gates. Fix: MS1 w=0.7 l=1 (was w=0.42 l=2); a second start-up device
+  MS4 pulls VBPC down while SU is high, so the cascodes conduct as soon as VBP falls; the
+  VBPC branch at 3.9 uA into 100 kOhm (was 1.3 uA into 300 kOhm: RC 0.3 us, was 0.9 us).
+- **A column 0.97 % off REXT at ff_hot with no mismatch; REXT over ITRIM spread 0.968 to
+  1.032 over the 30 samples (R1).** The REXT mirror's output drain (REXT, 1.0 V) sat 0.3
+  to 0.5 V under its diode side, with L=0.5 cascodes and the mirror device at the edge of
+  saturation; the sinks (64 um2) and the mirror (256 um2) were too small for +-4 % at
+  3 sigma with the other errors. Fix: sinks W=20 L=5 (100 um2), REXT mirror W=96 L=6
+  (576 um2) with W=48 L=1 cascodes and a larger self-bias resistor: a column against the
+  replica 0.71 % sigma, REXT against the replica 0.57 % (30 samples at tt, design runs);
+  col_rext_err_pct 0.55 % at worst over the five corners (sinks bench). Rows
+  column_current (cal, five corners, both ramps) and column_current_mismatch /
+  column_current_sigma (trim, 30 samples).
+- **The cal bench could not resolve a latch decision (R5).** Its steps reached 20 ns; the
+  latch needs 0.2 ns. Fix: breakpoint sources every 0.2 ns from 10 ns before each strobe
+  for 260 ns (and in the trip-point trials), with a check of the step in each window;
+  the final current against the comparator's own trip point, found in the same run by
+  bisection of the pin's level, is printed as final_err_lsb (row final_error, within
+  0.65 LSB).
+- **The late end of the RST_N window held only at one clock phase (R4).** Released just
+  after a clock edge, the SAR's first edge comes a cycle later and DONE at t0 + 40.003 us
+  for a release at t0 + 11 us. Fix: the window's late end is t0 + 10.9 us (RTL header,
+  README ports), and the late-release rows run with the clock shifted so that a rising
+  edge comes 2 ns before the release (phase = 1).
+
+## The drawn core in the whole circuit
+
+- **cal took over 25 minutes a run on the extracted core (3.5 minutes on the schematic).**
+  Magic extracts every unit of the arrays as its own transistor: 2,708 instances against
+  the schematic's 58 groups. Fix: `make core-netlist` joins transistors of one model and
+  size whose four terminals share nets into one instance with m=N mult=N
+  (layout/merge_units.py: 109 instances), all 1,598 extracted capacitors kept; signoff
+  simulates it as the core's `extracted` netlist and matches it against the schematic
+  (LVS) and against Magic's capacitance. The kit's mismatch divides by sqrt(l w mult), so a
+  joined group draws the mismatch of its summed area, as in the schematic. A cal run
+  (tt, 1 us ramp, late release) then takes 4.3 minutes; startup_time reads 2.48 us at
+  ss_hot on both netlists (`signoff run signoff/opabias_core.toml`, 2026-12-25).
+- **The dac bench's sweep fell to gmin stepping at every code (150 s at tt on the
+  extracted core).** Fix: `.option rshunt=1e12` (1.8 pA a node at most): 10 s, every
+  figure the same within 0.001 LSB (design run of the bench's deck at tt).
+
+## Strobe residue under the slow ramp (R2)
+
+- **0.180 LSB at ff_hot with the 100 us ramp, strobe 1 (code 64, VDD 1.80 V rising at
+  19.8 mV/us), against the 0.15 LSB budget** (cal, schematic core, design run
+  build/signoff/lead.cal_ffh; 0.195 in the review's run, before the 0.2 ns steps).
+  Cause: at code 64 the hot corners put about 1.5 V on REXT; with VDD still at 1.80 V the
+  REXT mirror's output pair (XPO, XPCO) has about 0.3 V and leaves saturation, so REXT's
+  current follows VDD and the pin's 0.5 us time constant lags the rising supply (a lag of
+  2 mV at 19.8 mV/us means REXT moves about 0.2 V a volt of VDD there: inferred from the
+  residue, not measured). With VDD settled (1 us ramp) the same strobe reads 0.05 LSB at
+  tt. Attempts, each a design run of cal at ff_hot, 100 us ramp (1 to 3 with the cal
+  bench before its 0.2 ns steps, where the same design read 0.165 LSB):
+  1. REXT mirror W=128 L=6 with W=64 L=1 cascodes (more width, less Vdsat): 0.27 LSB, the
+     larger gates slow the code step into REXT.
+  2. W=192 L=6 with L=1 cascodes: 0.21 LSB; 3. the same with L=2 cascodes: 0.21 LSB.
+  4. The cascodes' self-bias resistor from l=18 to l=12 (less drop across XPO, more left
+     for the cascode): strobe 1 improves to 0.138 LSB, but strobes 2 and 3 reach 0.213 and
+     0.151 LSB, and XPO keeps only 0.6 mV over Vdsat at ff_hot (sinks bench, margin_mv;
+     col_rext_err_pct -0.96 %, was -0.56 %).
+  Best figure on the schematic core: 0.180 LSB (the design as it stands).
+- **On the extracted core the residue grows: 0.069 to 0.264 LSB over the five corners and
+  both ramps, five of the ten runs over 0.15 LSB** (row strobe_residue, the run named in
+  the README's results; the worst at ff_cold, 100 us ramp, strobes 1 to 4 at 0.16 to
+  0.26 LSB). With the same buffer on the schematic core ff_hot reads 0.180 as before
+  (design run), so the drawn core's wiring causes the rest: the reference settles more
+  slowly. At ff_cold with the 1 us ramp the first strobe (code 64, VDD settled) reads
+  0.203 LSB, and the startup bench's t_settle_us (to 0.1 %, extracted core) is 9.09 us
+  at ff_cold against the first strobe at 9.3 us after t0. The architecture's remedy is a
+  longer wait before the first decision (D6), which the RST_N window's late end (t0 +
+  10.9 us, R4) leaves no room for inside the 40 us row; not changed in this issue. The
+  row stays unmet on signoff/pending (opabias:spec:strobe_residue) with that figure.
+
+## Headroom at the hot corners (op bench, D2)
+
+- **The op bench finds devices of the reference out of saturation at the hot corners:**
+  XMB3 (the VBPC sink's cascode) at -233 mV at ss_hot, the VBP diode's cascode XMC2 at
+  -139 mV at ff_hot, and MN1's cascode XMNC1 at about -10 mV at both (op bench on the
+  schematic core, build/signoff/benches.op). Cause: VBPC sits an I x R drop under VBP;
+  the branch current follows I0 (1.37x at the hot corners) and res_high_po rises with
+  temperature, so the drop grows to about 0.47 V when hot, where the lvt cascodes' Vsg
+  is smallest and VBP at 1.62 V leaves the sink little room. Attempts (design runs of the
+  op bench on the schematic core, RB's length, all five corners):
+  1. RB 70 kOhm: ff_hot -26 mV (XMC2), ss_hot -146 mV (XMB3).
+  2. RB 50 kOhm: ss_hot -76 mV (XMB3), ff_hot -12 mV (XMNC1), ss_cold 43 mV (the DAC's
+     fixed group, XMUFB), tt 53 mV.
+  3. RB 35 kOhm: ss_hot -32 mV and ss_cold 8 mV (XMUFB), ff_hot -13 mV (XMNC1), tt 6 mV
+     (XMP2B).
+  A smaller drop moves the failure to the mirror units at the cold corners, and XMNC1
+  misses at ff_hot whatever the drop. The fix needs a VBPC that follows the cascodes'
+  Vsg rather than a PTAT drop, and a lower VNC when hot; that is a change of the
+  reference's bias and of the drawn core, not made in this issue. RB stays at 100 kOhm;
+  the row op_margin stays unmet on signoff/pending with the final run's figure.
+
+## Spread bench
+
+- **The path from ITRIM into REXT is not linear at 1.62 V, 85 C, R low.** The current
+  into REXT at code 51 is 4.5 % under I0 there (13.585 against 14.221 uA at tt, 1.62 V,
+  85 C; `make spread`, docs/spread-record.md), and the SAR's code lands 3 to 4.5 codes
+  under the one I0 alone implies. Cause: the reference's VBPC sink and cascodes short of
+  headroom at the hot corners (previous part). The trim loop holds REXT all the same
+  (trimmed_current at ss_hot 9.951 uA); the implied code stays within 8 to 119 at all 40
+  corners.
+
+## Trim and op benches on the extracted core
+
+Figures from `signoff sim signoff/opabias.toml trim --corner tt -j 2 --out
+build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's runs
+(build/signoff/op2.CORNER, and op2.sch_CORNER on the schematic core), unless marked.
+
+- **The trim bench's 128-code sweep took 160 s a sample.** ngspice's `dc` sweep fell to
+  gmin stepping at every HALF-on point (about 1.1 s each). Fix: one operating point a
+  code, ITRIM forced at its code-51 level so the rest of the top stays put.
+- **Signoff runs ngspice in HSPICE compatibility (ngbehavior=hsa), where each operating
+  point is solved from scratch; in some draws Newton failed at every point** (7 of 30
+  samples at about 150 s on the schematic core; 479 s for one sample on the extracted
+  core). Fix: two passes of one deck with the same header, so the same draw: the first
+  solves the whole top at code 51 and prints every node; the second starts every point
+  from a nodeset of each node (the comparator's nodes and the DAC's code-dependent nodes
+  left free) and makes the figures. The second pass checks REXT and ITRIM at code 51
+  against the first (within 0.5 mV; seen: under 33 uV). 45 to 62 s a sample, no point
+  to gmin stepping in any of the 30. Half of a sample is the comparator's nine one-strobe
+  trials at 0.2 ns steps, left as they are: they are the measure.
+- **The op bench named devices by their schematic paths**, which the extraction renames.
+  Fix: a command bench (benches/op.py) runs benches/op.sp twice: the first writes the
+  flattened netlist, the second solves the trimmed code and prints vds and vdsat of every
+  MOS; op.py orients each device by its current (the extraction swaps drain and source)
+  and leaves devices out by rules on their nets and model, each with its reason in its
+  header (stack source sides, dummies, switches, logic, start-up, the comparator, the
+  sinks' XVB). Schematic and extracted cores give the same 75 devices and margins within
+  0.22 mV (tt 77.20 mV both; ss_hot -232.8 / -232.7; ff_hot -138.8 / -138.8).
+- **The first op cut flagged every series-stack top device (-200 mV at tt).** The
+  source-side halves of the two-device mirror units are in triode by design. Fix: each
+  stack is judged at its drain-side device.
