@@ -49,10 +49,11 @@ analysis, a device or line is missing or unparsed, or the listing holds no MOS.
 """
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from command_deck import run_ngspice, write_deck  # noqa: E402
 BITS = {"d0", "d1", "d2", "d3", "d4", "d5", "d6", "half"}
 
 
@@ -61,32 +62,12 @@ def fail(msg):
     sys.exit(1)
 
 
-def block_text(path):
-    """A project file's text without its .include lines (the cells come from signoff)."""
-    with open(os.path.join(ROOT, path)) as f:
-        return "".join(l for l in f if not l.lower().startswith(".include"))
-
-
 def run_pass(run_dir, deck_path, n, devices):
     """Writes op_devices.spice for pass n, runs ngspice and returns its log's text."""
     with open(os.path.join(run_dir, "op_devices.spice"), "w") as f:
         f.write("* written by benches/op.py: pass %d\n.control\nlet op_pass = %d\n" % (n, n))
         f.write("set m_all = (\n" + "".join("+ %s\n" % d for d in devices) + "+ )\n.endc\n")
-    log_path = os.path.join(run_dir, "op_ngspice_%d.log" % n)
-    # no time-out here: signoff bounds the bench's run, and the deck's loop is counted
-    with open(log_path, "w") as log:
-        rc = subprocess.run(["ngspice", "-b", deck_path], stdout=log,
-                            stderr=subprocess.STDOUT, cwd=run_dir).returncode
-    with open(log_path) as f:
-        text = f.read()
-    if rc != 0:
-        fail("ngspice exited %d in pass %d; see %s" % (rc, n, log_path))
-    if re.search(r"^\s*(Error|Fatal)\b|error:", text, re.M | re.I):
-        fail("ngspice reported an error in pass %d; see %s" % (n, log_path))
-    if re.search(r"DC solution failed|simulation\(s\) aborted|Timestep too small|"
-                 r"source stepping failed|no convergence", text, re.I):
-        fail("an analysis did not converge in pass %d; see %s" % (n, log_path))
-    return text, log_path
+    return run_ngspice(run_dir, deck_path, "op", n, fail)
 
 
 def net(name):
@@ -113,29 +94,7 @@ def read_listing(path):
 
 
 def main():
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(key):
-            fail("%s is not set (run by signoff)" % key)
-    run_dir = os.environ["SIGNOFF_DIR"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    # the levels above the cells, each written only when the netlist does not define it
-    with open(netlist) as f:
-        defined = {n.lower() for n in re.findall(r"^\s*\.subckt\s+(\S+)", f.read(), re.M | re.I)}
-    levels = [path for name, path in (("opabias_core", "blocks/opabias_core.sp"),
-                                      ("opabias_analog", "blocks/opabias_analog.sp"),
-                                      ("codebits", "benches/codebits.sp"))
-              if name not in defined]
-    if "opabias_core" not in defined and not {"opabias_ref", "opabias_dac"} <= defined:
-        fail("the netlist defines neither opabias_core nor opabias_ref and opabias_dac")
-    with open(os.path.join(run_dir, "op_blocks.spice"), "w") as f:
-        f.write("".join(block_text(p) for p in levels))
-    with open(os.path.join(ROOT, "benches", "op.sp")) as f:
-        deck = f.read()
-    deck = deck.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
-    deck = deck.replace("$SIGNOFF_NETLIST", netlist)
-    deck_path = os.path.join(run_dir, "op.sp")
-    with open(deck_path, "w") as f:
-        f.write(deck)
+    run_dir, deck_path = write_deck("op", fail)
 
     # pass 1: the expanded netlist
     text, log1 = run_pass(run_dir, deck_path, 1, [])

@@ -43,10 +43,11 @@ fails.
 """
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from command_deck import run_ngspice, write_deck  # noqa: E402
 ICOL_TARGET_UA = 10.0
 # pass 2 against pass 1 at code 51, REXT and ITRIM: up to 33 uV apart where pass 1
 # converged by Newton from the rough nodesets (its tolerance, reltol 1e-3), 0.00 uV where
@@ -62,62 +63,19 @@ def fail(msg):
     sys.exit(1)
 
 
-def block_text(path):
-    """A project file's text without its .include lines (the cells come from signoff)."""
-    with open(os.path.join(ROOT, path)) as f:
-        return "".join(l for l in f if not l.lower().startswith(".include"))
-
-
 def run_pass(run_dir, deck_path, n, nodesets):
     """Writes trim_pass.spice for pass n, runs ngspice and returns its log's text."""
     with open(os.path.join(run_dir, "trim_pass.spice"), "w") as f:
         f.write("* written by benches/trim.py: pass %d\n%s.control\nlet trim_pass = %d\n.endc\n"
                 % (n, nodesets, n))
-    log_path = os.path.join(run_dir, "trim_ngspice_%d.log" % n)
-    # no time-out here: signoff bounds the bench's run, and the deck's loops are counted
-    with open(log_path, "w") as log:
-        rc = subprocess.run(["ngspice", "-b", deck_path], stdout=log,
-                            stderr=subprocess.STDOUT, cwd=run_dir).returncode
-    with open(log_path) as f:
-        log_text = f.read()
-    if rc != 0:
-        fail("ngspice exited %d in pass %d; see %s" % (rc, n, log_path))
-    if re.search(r"^Error", log_text, re.M | re.I):
-        fail("ngspice reported an error in pass %d; see %s" % (n, log_path))
-    if re.search(r"DC solution failed|simulation\(s\) aborted|Timestep too small|"
-                 r"source stepping failed|no convergence", log_text, re.I):
-        fail("an analysis did not converge in pass %d; see %s" % (n, log_path))
+    log_text, log_path = run_ngspice(run_dir, deck_path, "trim", n, fail)
     if n == 1 and "trim: pass 1 written" not in log_text:
         fail("pass 1 did not finish; see " + log_path)
     return log_text
 
 
 def main():
-    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not os.environ.get(key):
-            fail("%s is not set (run by signoff)" % key)
-    run_dir = os.environ["SIGNOFF_DIR"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    # The levels above the cells, each written only when the netlist does not define it:
-    # opabias_core is a level while undrawn and a cell (schematic or extracted) once drawn.
-    with open(netlist) as f:
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", f.read(), re.M | re.I))
-    defined = {name.lower() for name in defined}
-    levels = [path for name, path in (("opabias_core", "blocks/opabias_core.sp"),
-                                      ("opabias_analog", "blocks/opabias_analog.sp"),
-                                      ("codebits", "benches/codebits.sp"))
-              if name not in defined]
-    if "opabias_core" not in defined and not {"opabias_ref", "opabias_dac"} <= defined:
-        fail("the netlist defines neither opabias_core nor opabias_ref and opabias_dac")
-    with open(os.path.join(run_dir, "trim_blocks.spice"), "w") as f:
-        f.write("".join(block_text(p) for p in levels))
-    with open(os.path.join(ROOT, "benches", "trim.sp")) as f:
-        deck = f.read()
-    deck = deck.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
-    deck = deck.replace("$SIGNOFF_NETLIST", netlist)
-    deck_path = os.path.join(run_dir, "trim.sp")
-    with open(deck_path, "w") as f:
-        f.write(deck)
+    run_dir, deck_path = write_deck("trim", fail)
 
     # pass 1: the whole top at code 51, every node voltage
     run_pass(run_dir, deck_path, 1, "")

@@ -36,8 +36,9 @@ own.
 
 ## Results
 
-Figures from `signoff run signoff/opabias.toml` of @@RUN@@ (verdict SIGNOFF OPEN:
-every item that fails is on `signoff/pending`). The reference core (reference, start-up,
+Figures from `signoff run signoff/opabias.toml` in the clean-clone CI run (`.ci/run`) of
+2026-12-25 17:33 UTC (verdict SIGNOFF OPEN: every item that fails is on
+`signoff/pending`; the whole CI run took 22 minutes on 8 cores). The reference core (reference, start-up,
 cascode bias and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the
 kit's KLayout deck and netgen LVS (`signoff run signoff/opabias_core.toml`: SIGNOFF PASS),
 and every bench that holds it simulates its extraction (capacitance only); the
@@ -53,21 +54,21 @@ on the cal bench runs both supply ramps (1 us and 100 us) at each.
 | trimmed_current_late_release | 9.6 to 10.4 uA | 9.951 to 10.028 uA | RST_N at t0 + 10.9 us just after a clock edge, five corners, both ramps |
 | calibration_time_late_release | at most 40 us | 39.90 us | as above |
 | supply_current | at most 400 uA | 229.8 uA | tt, after calibration, columns excluded |
-| trimmed_sigma | sigma/mean at most 0.015 | @@TRIMSIGMA@@ | tt, 30 fixed mismatch seeds, trim bench |
+| trimmed_sigma | sigma/mean at most 0.015 | 0.0025 (codes 38 to 49) | tt, 30 fixed mismatch seeds, trim bench |
 | kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV) | five corners, VBP from opabias_ref |
 | phase_margin | at least 55 deg | 66.6 (ff_hot) to 74.2 deg (ss_cold) | five corners, VBP from opabias_ref |
 | startup_time | at most 5 us | 2.48 us at worst (ss_hot, 1 us ramp) | extracted core, five corners, both ramps |
 | model_current, model_code | 1 %, 1 code | not measured: the model is not built (pending) | |
 | column_current (project row, R1) | every column within +-4 % of 10 uA | -0.63 to +0.45 % | five corners, both ramps |
-| column_current_mismatch / column_current_sigma (R1) | +-4 % each sample / sigma/mean at most 0.015 | @@COLMM@@ | tt, the trim bench's 30 samples |
+| column_current_mismatch / column_current_sigma (R1) | +-4 % each sample / sigma/mean at most 0.015 | -1.98 to +2.03 % / 0.0073 | tt, the trim bench's 30 samples |
 | final_error (project row, D4, R5) | within +-0.65 LSB of the trip point | -0.44 to +0.49 LSB | five corners, both ramps |
 | strobe_residue (project row, D6, R2) | at most 0.15 LSB | **unmet**: 0.069 to 0.264 LSB, five of ten runs over (pending) | five corners, both ramps |
-| spread_code (project row, D1) | implied code 8 to 119 | @@SPREAD@@ | five corners, untrimmed |
-| op_margin (project row, D2) | at least 50 mV | @@OP@@ | five corners, at the trimmed code |
+| spread_code (project row, D1) | implied code 8 to 119 | 12 (ss_hot) to 96 (ff_cold) | five corners, untrimmed |
+| op_margin (project row, D2) | at least 50 mV | **unmet**: -232.7 mV at ss_hot (XMB3), -138.8 mV at ff_hot (XMC2); 66.8 to 77.2 mV at tt, ss_cold and ff_cold (pending) | five corners, at the trimmed code |
 | cmp_pin_vs_ideal (project row, D3) | at most 0.5 mV | 0.0001 to 0.056 mV | five corners |
-| cmp_offset_sigma (project row) | sigma at most 1.5 mV | @@CMPSIG@@ | tt, the trim bench's 30 samples, INP through the pin |
+| cmp_offset_sigma (project row) | sigma at most 1.5 mV | 0.92 mV | tt, the trim bench's 30 samples, INP through the pin |
 | cmp_decision (project row) | at most 200 ns | 37 to 68 ns | five corners, 1 mV overdrive |
-| dac_dnl / dac_dnl_mismatch (project rows, R3) | at most 0.45 LSB | 0.0008 LSB at worst / @@DNLMM@@ | five corners / 30 samples at tt (the trim bench's 128-code sweep) |
+| dac_dnl / dac_dnl_mismatch (project rows, R3) | at most 0.45 LSB | 0.0008 LSB at worst / 0.046 to 0.396 LSB | five corners / 30 samples at tt (the trim bench's 128-code sweep) |
 | dac_half / dac_drift (project rows, D4, D5) | 0.4 to 0.6 LSB / within 0.1 % | 0.486 to 0.492 LSB / 0.017 to 0.069 % | five corners |
 | column_compliance (project row, D8) | at most 0.45 V | 0.213 to 0.281 V | five corners |
 | ref_weak_inversion / ref_startup_off (project rows, D1) | at most 0.1 / 100 nA | 0.060 to 0.088 / 0.13 to 35.8 nA | five corners |
@@ -136,7 +137,7 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 |---|---|
 | `blocks/` | one SPICE subcircuit a block: `opabias_ref`, `opabias_dac`, `opabias_core`, `opabias_cmp`, `opabias_buf`, `opabias_sinks`, `opabias_analog` |
 | `rtl/` | `opabias_sar.sv`, its d_cosim wrapper, `rtl.mk` (Verilator library, RTL bench, lint) |
-| `benches/` | ngspice decks (cal, cmp, sinks, kick, ac, ref, dac, startup, spread, op, sar_smoke), the trim command bench (`trim.py`), `spread.py` and `benches.mk` (make spread) |
+| `benches/` | ngspice decks (cal, cmp, sinks, kick, ac, ref, dac, startup, spread, sar_smoke), the command benches trim and op (`trim.py`, `op.py` with their decks `trim.sp`, `op.sp`, and `command_deck.py`, the part they share), `spread.py` and `benches.mk` (make spread) |
 | `sizing/` | the buffer's corner-pruning sizing script (`size_buf.py`, its reward and corner selector, its ngspice decks), `sizing.mk` (make size) |
 | `layout/` | `opabias_core.py` (the core drawn with klayout.db), `merge_units.py` (joins the extraction's parallel unit transistors), `layout.mk` |
 | `signoff/` | `opabias.toml`, `opabias_core.toml`, the copies of the locked limits, `pending` |

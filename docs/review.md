@@ -2,18 +2,18 @@
 
 The design review of the architecture found D1 to D8 (the design review, by finding).
 Each is listed with the test or run that covers it in this project, or the part not
-built yet that will. Figures are from `signoff run signoff/opabias.toml` (the five
-signoff corners, schematic netlists) as named in the README's results; rows named here
-are rows of `signoff/opabias.toml`.
+built yet that will. Figures are from the run named in the README's results (`signoff run
+signoff/opabias.toml`, the five signoff corners, the core extracted); rows named here are
+rows of `signoff/opabias.toml`.
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| D1 | untrimmed current centred too low | I0(tt) set to 10.5 uA in weak inversion (ref bench: i0_ua 7.35 to 14.33 uA, ic_mn1 at most 0.088 over the five corners; row ref_weak_inversion bounds it at 0.1); cal prints the code at every corner and the row trim_in_range bounds RANGE at 0; the RTL bench ends an always-high and an always-low comparator at 0 and 127 with RANGE | partly: the spread bench (20 PVT corners with both resistor extremes, implied code 8 to 108) and the 30-seed trim at ss_cold and ff_cold are not built or run (pending: spread_bench) |
-| D2 | headroom at ss_cold with regular PMOS diodes | every PMOS diode that stacks with NMOS is pfet_01v8_lvt; the sinks bench prints margin_mv (least vds - vdsat on the sinks' path) at the five corners; cal at ss_cold trims within the row | partly: the op bench over every device at the trimmed code is not built (pending: op_bench) |
+| D1 | untrimmed current centred too low | I0(tt) set to 10.5 uA in weak inversion (ref bench: i0_ua 7.35 to 14.33 uA, ic_mn1 at most 0.088 over the five corners; row ref_weak_inversion bounds it at 0.1); the spread bench prints I0, the current into REXT at the code where ITRIM is I0 and the implied code at the five corners (row spread_code: 8 to 119), and `make spread` records the 40 corners (docs/spread-record.md: I0 0.701 to 1.367 of tt, implied code 12 to 97); row trim_in_range bounds RANGE at 0; the RTL bench ends an always-high and an always-low comparator at 0 and 127 with RANGE | covered; the 30-seed trim at ss_cold and ff_cold (a design run in the plan) was not run |
+| D2 | headroom at ss_cold with regular PMOS diodes | every PMOS diode that stacks with NMOS is pfet_01v8_lvt; the op bench judges every MOS meant to be saturated at the trimmed code (row op_margin, at least 50 mV) at the five corners | **unmet at the hot corners** (ss_hot and ff_hot: the reference's VBPC branch and cascodes; pending, opabias:spec:op_margin); met at tt, ss_cold and ff_cold |
 | D3 | comparator kickback on REXT as an offset | INN through 100 kOhm and 5 pF; the comparator's input gates are sampled and held, so the strobe barely reaches either pin; row cmp_pin_vs_ideal (trip point with the pin against an ideal source, at most 0.5 mV) at the five corners; cal prints kick_mv | covered |
 | D4 | half-LSB centring had the wrong sense | HALF port on DAC, core and top, off in the search and on with DONE; row rtl_failures (final error in [-1/2, +1/2) LSB for every threshold); row dac_half (0.4 to 0.6 LSB); the trim bench prints err_lsb for each of its 30 samples | covered; the mean of err_lsb over the 30 samples is read off the trim run, not gated |
 | D5 | calibration during a slow supply ramp | cascoded reference mirror (two NMOS cascodes on MN2), DAC units and REXT mirror; the locked calibration rows run at tramp = 100 us at the five corners; row dac_drift (DAC output at code 64 from 1.62 to 1.98 V, within 0.1%) | covered (the D5 test names the REXT current; dac_drift reads the DAC's output, ahead of the sinks and mirror) |
-| D6 | first decision before the reference has settled | code 64 held during the 32-cycle wait; the startup bench prints t_settle_us (0.1%) with the buffer's VBP load, both ramps; row strobe_residue: REXT at each strobe against the operating point at that strobe's code and VDD, at most 0.15 LSB | covered: strobe_residue met at the five corners, both ramps |
+| D6 | first decision before the reference has settled | code 64 held during the 32-cycle wait; the startup bench prints t_settle_us (0.1%) with the buffer's VBP load, both ramps; row strobe_residue: REXT at each strobe against the operating point at that strobe's code and VDD, at most 0.15 LSB, both ramps | **unmet** on the extracted core (pending, opabias:spec:strobe_residue; see R2) |
 | D7 | itrim_ua undefined | every trim figure is the current into REXT; the trim bench prints itrim_ua and idac_ua for each of its 30 samples; row trimmed_sigma on itrim_ua | covered |
 | D8 | column compliance did not close | sink Vov and cascode Vdsat printed by the sinks bench (sink_vov_mv, casc_vdsat_mv); row column_compliance (at most 0.45 V) at the five corners; kick prints vcn_settle_ns and icol_settle_ns | covered |
 
@@ -36,8 +36,31 @@ that shows it.
 2. **RST_N had no release window.** A power-on reset that released below 1.62 V would
    search on a starved trim path; one released late would end past 40 us. It held for
    the plan: the benches released exactly at t0 only. Fixed: the port's rule is release
-   no earlier than t0 (VDD first at 1.62 V) and no later than t0 + 11 us (SAR RTL header,
-   README ports); the early end is the locked rows' own release, and the rows
+   no earlier than t0 (VDD first at 1.62 V) and no later than t0 + 10.9 us at any clock
+   phase (SAR RTL header, README ports; the late end was t0 + 11 us until R4 below); the
+   early end is the locked rows' own release, and the rows
    trimmed_current_late_release and calibration_time_late_release run cal with the
-   release at t0 + 11 us, both ramps, at the five corners. The late end leaves 0.1 us
-   to the 40 us bound (DONE at t0 + 39.9 us).
+   release at the late end just after a clock edge, both ramps, at the five corners.
+
+## Review of the first landing
+
+Findings R1 to R6 (the design review, "Review of the first landing"), each with the
+test or run that covers it. Figures from the run named in the README's results unless
+marked "(design run)".
+
+| id | finding | fix | test or run | state |
+|---|---|---|---|---|
+| R1 | the columns' current is outside the trim loop and unreported | sinks W=20 L=5 (100 um2) and REXT mirror W=96 L=6 (576 um2), its cascodes L=1 with a larger self-bias resistor, so its drain matches its diode side better (col_rext_err_pct at worst -0.56 % over the five corners, sinks bench, was -0.97 %) | cal prints icol0_ua..icol7_ua and icol_worst_pct at every corner and ramp (row column_current, within +-4 %); the trim bench prints them for each of its 30 samples (rows column_current_mismatch, each sample within +-4 %, and column_current_sigma, sigma/mean at most 0.015) | covered: column_current -0.63 to +0.45 % (five corners, both ramps); column_current_mismatch -1.98 to +2.03 % over the 30 samples, column_current_sigma 0.0073 |
+| R2 | strobe_residue judged on one ramp, 0.195 LSB at ff_hot with the 100 us ramp | every project row on the cal bench runs both ramps (the default-ramp runs are gone); cause found (the REXT mirror leaves saturation at code 64 while VDD still rises; on the extracted core the reference settles later); four recorded attempts (design notes) | row strobe_residue at both ramps, five corners | **unmet**: 0.069 to 0.264 LSB, five of ten runs over (ff_cold, 100 us ramp, at worst) (pending, with its best figure) |
+| R3 | the DAC's steps only known without mismatch | mirror unit two lvt w=0.84 l=12 in series (1.05 % a unit); `mult` on every DAC cascode and switch | the trim bench's 128-code sweep of the core at each of its 30 samples (row dac_dnl_mismatch, each sample at most 0.45 LSB); the dac bench at the five corners (row dac_dnl) | covered: dac_dnl_mismatch 0.046 to 0.396 LSB over the 30 samples; dac_dnl at most 0.0008 LSB at the five corners |
+| R4 | the late end of the RST_N window left no room for the clock's phase | late end t0 + 10.9 us (RTL header, README); the late-release rows run with a clock edge 2 ns before the release | rows trimmed_current_late_release and calibration_time_late_release, both ramps, five corners | covered: t_cal 39.90 us at worst, trimmed current 9.951 to 10.028 uA |
+| R5 | the cal bench resolved no comparator decision | breakpoints every 0.2 ns from 10 ns before each strobe for 260 ns, checked in every run; the trip point found in the same run | row final_error (cal.final_err_lsb within +-0.65 LSB), both ramps, five corners | covered: final_err_lsb -0.44 to +0.49 LSB |
+| R6 | D1's spread bench and D2's op bench not built | both built | rows spread_code and op_margin; `make spread` | spread covered (spread_code 12 to 96 at the five corners; make spread: 12 to 97 over the 40); op_margin **unmet** at the hot corners (-232.7 mV at ss_hot, -138.8 mV at ff_hot, pending) |
+
+## Planted faults
+
+| fault | what it plants | caught by |
+|---|---|---|
+| tests/faults/sar_keep_sense.patch | the SAR keeps a bit on the wrong comparator sense | row rtl_failures |
+| tests/faults/sinks_vcn_diode.patch | the VCN generator's XVB diode-connected on its own drain instead of biased from VCN | row column_compliance, at every corner (signoff's faults check) |
+| tests/faults/opabias_core_mu5_via.patch | the drawn core: DAC bit 5's units lose the via onto their middle track | LVS of `signoff run signoff/opabias_core.toml` |
