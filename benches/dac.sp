@@ -1,10 +1,11 @@
 * dac: the reference core (opabias_ref + opabias_dac) alone, ITRIM into 0.9 V (about where
 * the sinks' master holds it). The code (bits made from one source) is swept over its 128
-* values, one operating point a code (a `dc` sweep starts each code from the last one's
-* solution, where Newton fails and gmin stepping takes about 1 s a code); prints the end
-* currents, the step (LSB), the worst DNL, the HALF step and the drift of code 64 from
-* 1.62 to 1.98 V. Every reading starts from a sentinel: an operating point that does not
-* converge prints no figure and ends the run with an error.
+* values, one operating point a code, each read into a sentinel and checked (signoff runs
+* ngspice in HSPICE compatibility, where a `dc` sweep also solves each point from scratch;
+* Newton fails at most codes and gmin stepping finishes them: 60 to 80 s a corner on the
+* extracted core); prints the end currents, the step (LSB), the worst DNL, the HALF step
+* and the drift of code 64 from 1.62 to 1.98 V. An operating point that does not converge
+* prints no figure and ends the run with an error.
 .include ../blocks/opabias_core.sp
 .include codebits.sp
 Vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@ startup: the reference core powering up, code 64, whole-circuit VBP load
 * its cascode-gate diode (nfet_01v8_lvt w=0.42 l=4, here to VSS rather than to the tail),
 * so the reference charges the whole circuit's VBP load. Code 64 (D6 follows VDD; D0..D5
 * and HALF at VSS), as the SAR holds it during its wait (design review D6). ITRIM runs into an NMOS diode of the sinks' master
-* size (nfet_01v8 w=8 l=4 m=2), through an ammeter. VDD ramps from 0 to {vdd} in {tramp};
+* size (nfet_01v8 w=10 l=5 m=2, as XMS in opabias_sinks), through an ammeter. VDD ramps from 0 to {vdd} in {tramp};
 * t0 is the instant VDD first reaches 0.999 x 1.62 V. The run ends 30 us after the ramp.
 *
 * Figures (every one from this run):
@@ -35,7 +35,7 @@ XPCB vc vbp vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.24
 XND vc vc 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ITRIM into a master-sized NMOS diode
 Vit itrim itd 0
-XDI itd itd 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDI itd itd 0 0 sky130_fd_pr__nfet_01v8 w=10 l=5 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .option method=gear
 .save v(vdd) i(vit)

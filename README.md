@@ -42,9 +42,11 @@ Figures from `signoff run signoff/opabias.toml` in the clean-clone CI run (`.ci/
 cascode bias and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the
 kit's KLayout deck and netgen LVS (`signoff run signoff/opabias_core.toml`: SIGNOFF PASS),
 and every bench that holds it simulates its extraction (capacitance only); the
-comparator, buffer and sinks are schematics with estimated wire loads. "Five corners" are
-the specification's signoff corners tt, ss_cold, ss_hot, ff_cold and ff_hot; every row
-on the cal bench runs both supply ramps (1 us and 100 us) at each.
+comparator, buffer and sinks are schematics (the sinks' VBN and VCN lines as estimated
+wire loads). "Five corners" are
+the specification's signoff corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Every row
+on the cal bench runs both supply ramps (1 us and 100 us) at each, except supply_current,
+which the locked limits judge at tt on the bench's default 1 us ramp.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -80,7 +82,8 @@ each with resistors and capacitors both low and both high; `make spread`, record
 14.33 uA (0.701 to 1.367 of its 10.48 uA at tt), the current into REXT at the code where
 ITRIM is I0 7.35 to 14.29 uA, implied code 12 to 97.
 
-The buffer's sizes come from `make size` (corner pruning, record `docs/sizing-record.md`):
+The buffer's sizes come from `make size` (corner pruning; record `docs/sizing-record.md`,
+run of 2026-12-25 18:41 UTC, 9.2 minutes with 8 workers):
 553 simulations to a sizing that passes all 40 corners, against 1680 for the same search
 on all 40 corners at once.
 

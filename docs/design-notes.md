@@ -161,8 +161,9 @@ extracted wiring capacitors added, run through the startup bench at tt.
 
 ## Buffer sizing script (sizing/size_buf.py)
 
-Figures from the recorded run of `make size` (docs/sizing-record.md, 2026-12-25 15:30 UTC,
-3 workers, run folder build/sizing) and from `signoff sim` of the ac and kick benches
+Figures from the recorded run of `make size` (docs/sizing-record.md, 2026-12-25 18:41 UTC,
+8 workers, 9.2 minutes; a first run at 15:30 UTC on 3 workers, 27.3 minutes, chose the
+same sizes in the same counts) and from `signoff sim` of the ac and kick benches
 with its sizes (out build/signoff/sizing.BENCH_CORNER), unless marked.
 
 - **The buffer was sized by hand.** Fix: sized by the script, by corner pruning over the
@@ -181,7 +182,7 @@ with its sizes (out build/signoff/sizing.BENCH_CORNER), unless marked.
   thread and one run folder each; a process holds one corner, loaded once, and takes
   sizes by alterparam and reset, and moves to another corner only when its corner has no
   job left in the batch (a load costs 0.4 s with the kit's continuous model files against
-  about 2 s a simulation; 234 loads in the recorded run). This departs from "each corner
+  about 2 s a simulation; 250 loads in the recorded run). This departs from "each corner
   one process" to hold the process count to the workers.
 - **The record went stale as soon as the chosen sizes were written into the block.** Its
   digest covered blocks/opabias_buf.sp whole. Fix: the digest is the buffer's circuit
@@ -231,10 +232,16 @@ for the rows named.
   for a release at t0 + 11 us. Fix: the window's late end is t0 + 10.9 us (RTL header,
   README ports), and the late-release rows run with the clock shifted so that a rising
   edge comes 2 ns before the release (phase = 1).
+- **The startup bench's ITRIM load was the old master (found in review of this
+  change).** When the sinks grew to W=20 L=5 for R1, the bench's master-sized diode
+  stayed at w=8 l=4. Fix: w=10 l=5 m=2, as XMS: t90 and t_settle move by at most 0.05 us
+  (`signoff sim signoff/opabias.toml startup` at the five corners, both ramps; t90 2.48 us
+  at worst, ss_hot, 1 us ramp, as before).
 
 ## The drawn core in the whole circuit
 
-- **cal took over 25 minutes a run on the extracted core (3.5 minutes on the schematic).**
+- **A cal run on the extracted core ran 27 minutes and ended with no figure (3.5 minutes
+  on the schematic).**
   Magic extracts every unit of the arrays as its own transistor: 2,708 instances against
   the schematic's 58 groups. Fix: `make core-netlist` joins transistors of one model and
   size whose four terminals share nets into one instance with m=N mult=N
@@ -244,9 +251,14 @@ for the rows named.
   joined group draws the mismatch of its summed area, as in the schematic. A cal run
   (tt, 1 us ramp, late release) then takes 4.3 minutes; startup_time reads 2.48 us at
   ss_hot on both netlists (`signoff run signoff/opabias_core.toml`, 2026-12-25).
-- **The dac bench's sweep fell to gmin stepping at every code (150 s at tt on the
-  extracted core).** Fix: `.option rshunt=1e12` (1.8 pA a node at most): 10 s, every
-  figure the same within 0.001 LSB (design run of the bench's deck at tt).
+- **The dac bench's sweep fell to gmin stepping at every code (90 s at tt on the
+  extracted core).** signoff runs ngspice in HSPICE compatibility (ngbehavior=hsa), where
+  every point is solved from scratch; `.option rshunt=1e12`, itl1, KLU, noopiter and
+  nodesets on VBP and VBPC did not help there (design runs of the bench's deck; outside
+  that mode, rshunt brought the `dc` sweep to 10 s). Not fixed: the bench runs one
+  checked operating point a code (60 to 80 s a corner, the run named in the README's
+  results), and the 30-sample DAC sweep is the trim bench's, which starts every point
+  from the sample's own levels (trim and op benches, below).
 
 ## Strobe residue under the slow ramp (R2)
 
@@ -285,9 +297,12 @@ for the rows named.
 - **The op bench finds devices of the reference out of saturation at the hot corners:**
   XMB3 (the VBPC sink's cascode) at -233 mV at ss_hot, the VBP diode's cascode XMC2 at
   -139 mV at ff_hot, and MN1's cascode XMNC1 at about -10 mV at both (op bench on the
-  schematic core, build/signoff/benches.op). Cause: VBPC sits an I x R drop under VBP;
+  schematic core, build/signoff/benches.op; the same within 0.2 mV on the extracted
+  core). The REXT mirror's XPD keeps only 41 to 42 mV over Vdsat at the same two corners,
+  also under 50 mV; it is not part of the attempts below. Cause (reference): VBPC sits an I x R drop under VBP;
   the branch current follows I0 (1.37x at the hot corners) and res_high_po rises with
-  temperature, so the drop grows to about 0.47 V when hot, where the lvt cascodes' Vsg
+  temperature, so the drop grows to about 0.47 V when hot (estimated from the branch's
+  current and the resistor's corner, not read off a run), where the lvt cascodes' Vsg
   is smallest and VBP at 1.62 V leaves the sink little room. Attempts (design runs of the
   op bench on the schematic core, RB's length, all five corners):
   1. RB 70 kOhm: ff_hot -26 mV (XMC2), ss_hot -146 mV (XMB3).
