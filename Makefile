@@ -3,12 +3,14 @@
 #   make sim     the calibration at the typical corner (whole circuit with the drawn core
 #                extracted, SAR in d_cosim), both supply ramps: prints the trimmed
 #                current, the code and the time
-#   make test    the RTL tests (lint, RTL bench) and the sizing script's tests, then the
-#                drawn core (GDS, extraction) and `signoff run` of signoff/opabias_core.toml
-#                and signoff/opabias.toml, then the pending list
+#   make test    the RTL tests (lint, RTL bench), the sizing script's and the model's tests,
+#                then the drawn core (GDS, extraction) and `signoff run` of
+#                signoff/opabias_core.toml and signoff/opabias.toml, then the pending list
 #
 # Recorded targets, not run by `make test`: make size (sizing/sizing.mk), make spread
-# (benches/benches.mk), make layout-png (layout/layout.mk).
+# (benches/benches.mk), make yield (model/model.mk), make layout-png (layout/layout.mk),
+# make flow and make flow-png (flow/flow.mk), make plots and make datasheet-tables
+# (docs/docs.mk).
 #
 # Tools (on the project's machine; .ci/run installs the Python packages): ngspice 45 with
 # vlnggen, Verilator, g++, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python
@@ -22,6 +24,9 @@ include rtl/rtl.mk
 include layout/layout.mk
 include sizing/sizing.mk
 include benches/benches.mk
+include model/model.mk
+include flow/flow.mk
+include docs/docs.mk
 
 .PHONY: sim test rtl-tests signoff-core signoff-run pending clean
 
@@ -42,7 +47,7 @@ pending:
 	@echo "---- signoff/pending: items not met or not built yet ----"
 	@cat signoff/pending
 
-test: rtl-tests sizing-tests signoff-core signoff-run pending
+test: rtl-tests sizing-tests model-tests signoff-core signoff-run pending
 
 clean:
 	rm -rf build

@@ -50,6 +50,9 @@ let ti = -iv/(iv + 1)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tdb = db(t)
 let tph = cph(t)*180/pi
+* the loop gain for the datasheet's plot (docs/plots.py), into the run folder
+set wr_singlescale wr_vecnames
+wrdata ac_loop.txt tdb tph
 let nofire = 1e30
 let ugf = nofire
 let phu = nofire

@@ -39,6 +39,9 @@ set num_threads=1
 save xs.vbn_8 xs.vcn_8 i(vam7) i(vib) col
 tran 0.1n 3u 0 0.1n
 linearize
+* the waveforms of the datasheet's plot (docs/plots.py), into the run folder
+set wr_singlescale wr_vecnames
+wrdata kick_wave.txt v(xs.vbn_8) v(xs.vcn_8) v(col)
 let t1 = 1u
 let t2 = 2u
 let t3 = 3u

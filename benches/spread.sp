@@ -73,23 +73,8 @@ if i0 < 3e-6 | i0 > 30e-6
   quit 1
 end
 
-* the SAR's rule on the whole top, MSB first
-while w >= 1
-  let trial = scode + w
-  alter vcode dc = $&trial
-  op
-  let vr = nofire
-  let vr = v(rext)
-  if vr >= nofire
-    echo spread: the operating point at code $&trial did not converge
-    let bad = 1
-  end
-  if vr < 1.0
-    let scode = trial
-  end
-  destroy all
-  let w = w / 2
-end
+* the SAR's rule on the whole top, MSB first (benches/sar_rule.sp, shared with drift)
+.include sar_rule.sp
 if bad > 0
   echo spread: a check failed: no figures
   quit 1

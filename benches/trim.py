@@ -20,6 +20,10 @@ define it: once the core is a listed cell, schematic or extracted, it comes from
                   sample's untrimmed current through the path, G x I0
   i0_ua           I0, the DAC's output at code 51
   dnl_lsb         the DAC's worst step against its mean step, HALF off, all 128 codes
+  idac0_ua        the DAC's output at code 0, HALF off (its 76 base units)
+  grp0_ua..grp6_ua  each binary group's current: the output at code 2^k less at code 0,
+                  HALF off (the error-and-noise model's DAC parameters, at this draw)
+  half_ua         the HALF unit: the output at the chosen code with HALF on less off
   confirm_pct     the whole top's operating point at the chosen code with HALF on
                   against itrim_ua, in %
   icol0_ua..icol7_ua  every column's current at that operating point (columns at 1.0 V)
@@ -47,15 +51,13 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from command_deck import run_ngspice, write_deck  # noqa: E402
+from command_deck import own_levels, run_pass, write_deck  # noqa: E402
 ICOL_TARGET_UA = 10.0
 # pass 2 against pass 1 at code 51, REXT and ITRIM: up to 33 uV apart where pass 1
 # converged by Newton from the rough nodesets (its tolerance, reltol 1e-3), 0.00 uV where
 # it went through gmin stepping (build/signoff/trim2.all); another draw moves REXT by
 # 19 mV (sigma of G x I0 over the 30 samples)
 SAME_DRAW_V = 0.5e-3
-# nodes not steered in pass 2 (see above), in the core's schematic or extracted names
-UNSTEERED = re.compile(r"^xdut\.xcmp\.|xdac[._](c[0-6h]|d[bd][0-6h])$")
 
 
 def fail(msg):
@@ -63,36 +65,14 @@ def fail(msg):
     sys.exit(1)
 
 
-def run_pass(run_dir, deck_path, n, nodesets):
-    """Writes trim_pass.spice for pass n, runs ngspice and returns its log's text."""
-    with open(os.path.join(run_dir, "trim_pass.spice"), "w") as f:
-        f.write("* written by benches/trim.py: pass %d\n%s.control\nlet trim_pass = %d\n.endc\n"
-                % (n, nodesets, n))
-    log_text, log_path = run_ngspice(run_dir, deck_path, "trim", n, fail)
-    if n == 1 and "trim: pass 1 written" not in log_text:
-        fail("pass 1 did not finish; see " + log_path)
-    return log_text
-
-
 def main():
     run_dir, deck_path = write_deck("trim", fail)
 
-    # pass 1: the whole top at code 51, every node voltage
-    run_pass(run_dir, deck_path, 1, "")
-    op1 = {}
-    with open(os.path.join(run_dir, "trim_op1.txt")) as f:
-        for line in f:
-            m = re.match(r"^\s*(\S+) = (\S+)\s*$", line)
-            if not m:
-                fail("unparsed line in trim_op1.txt: " + line.strip())
-            op1[m[1]] = float(m[2])
-    steer = {n: v for n, v in op1.items()
-             if n.startswith("xdut.") and "#" not in n and not UNSTEERED.search(n)}
-    if "rext" not in op1 or len(steer) < 20:
-        fail("pass 1 printed %d nodes of the top and %s REXT" % (len(steer), "a" if "rext" in op1 else "no"))
-    # pass 2: the figures, every operating point from the sample's own levels
-    log_text = run_pass(run_dir, deck_path, 2, "".join(
-        ".nodeset v(%s)=%.10g\n" % nv for nv in sorted(steer.items())))
+    # pass 1: the whole top at code 51, every node voltage; pass 2: the figures, every
+    # operating point from the sample's own levels
+    run_pass(run_dir, deck_path, "trim", 1, "", fail)
+    op1, nodesets = own_levels(run_dir, "trim", fail)
+    log_text = run_pass(run_dir, deck_path, "trim", 2, nodesets, fail)
     for node, vec in (("rext", "v51"), ("xdut.itrim", "itr51")):
         m = re.findall(r"^%s = (\S+)\s*$" % vec, log_text, re.M)
         try:
@@ -127,6 +107,9 @@ def main():
     i0 = grab("i0_a")[0]
     v51 = grab("gi0_v")[0]
     dnl = grab("dnl_lsb")[0]
+    grp = grab("grp_a", 7)
+    idac0 = grab("idac0_a")[0]
+    half = grab("half_a")[0]
     icol = grab("icol_a", 8)
     if code != int(code) or not 0 <= code <= 127:
         fail("code %r is no 7-bit code" % code)
@@ -148,6 +131,10 @@ def main():
     print("gi0_ua = %.5f" % (v51 / 100e3 * 1e6))
     print("i0_ua = %.5f" % (i0 * 1e6))
     print("dnl_lsb = %.4f" % dnl)
+    print("idac0_ua = %.6f" % (idac0 * 1e6))
+    for k, g in enumerate(grp):
+        print("grp%d_ua = %.6f" % (k, g * 1e6))
+    print("half_ua = %.6f" % (half * 1e6))
     print("confirm_pct = %.4f" % ((v_conf / v_pred - 1.0) * 100))
     for k, i in enumerate(icol_ua):
         print("icol%d_ua = %.5f" % (k, i))

@@ -113,6 +113,10 @@ let idac1 = vector(128)
 let dlsb = 0
 let dstep = vector(127)
 let dnl = 0
+let grp = vector(7)
+let gk = 0
+let pk = 0
+let hstep = 0
 let mcode = vector(16)
 let mrext = vector(16)
 let nm = 0
@@ -218,6 +222,14 @@ let idac1 = i0 + idac1 - s51
 let dlsb = (idac0[127] - idac0[0]) / 127
 let dstep = (idac0[1,127] - idac0[0,126]) / dlsb - 1
 let dnl = vecmax(abs(dstep))
+* each binary group's current: the output at code 2^k less at code 0, HALF off
+let gk = 0
+let pk = 1
+while gk < 7
+  let grp[gk] = idac0[pk] - idac0[0]
+  let pk = 2 * pk
+  let gk = gk + 1
+end
 
 * ---- 3. the comparator's trip point, INP through the pin, at code 51 ----
 while k < 9
@@ -389,6 +401,18 @@ echo idac_op_a = $&iconf
 echo i0_a = $&i0
 echo gi0_v = $&v51
 echo dnl_lsb = $&dnl
+let g0 = grp[0]
+let g1 = grp[1]
+let g2 = grp[2]
+let g3 = grp[3]
+let g4 = grp[4]
+let g5 = grp[5]
+let g6 = grp[6]
+echo grp_a = $&g0 $&g1 $&g2 $&g3 $&g4 $&g5 $&g6
+let gk = idac0[0]
+echo idac0_a = $&gk
+let hstep = idac1[scode] - idac0[scode]
+echo half_a = $&hstep
 let ic0 = icols[0]
 let ic1 = icols[1]
 let ic2 = icols[2]

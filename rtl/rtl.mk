@@ -7,6 +7,9 @@
 #   rtl-bench   RTL bench of the search (Icarus Verilog): prints failures = N, then
 #               "P passed, F failed"; exits 0 when it ran to its end
 #   rtl-lint    Verilator lint (-Wall) and a Yosys synthesis check of opabias_sar
+#   rtl-reset   reset bench (Icarus): from an unknown state with RST_N low, prints
+#               reset_unknown = N (output bits X or Z) and reset_wrong = N; the flow
+#               bench runs it again on the routed netlist (flow/flow.mk)
 #
 # Tools, all on the project's machine: ngspice 45 with vlnggen, Verilator 5, g++,
 # Icarus Verilog 13 (-g2012), Yosys, GNU coreutils (timeout). Nothing to install.
@@ -20,9 +23,10 @@ SAR_LIB     := $(SAR_BUILD)/opabias_sar_cosim.so
 # (a fault reruns it at every corner) must not share one compiled bench.
 RTL_BUILD   := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/rtl,$(SAR_ROOT)/build/rtl)
 RTL_TB      := $(SAR_ROOT)/tests/rtl/tb_opabias_sar.sv
+RTL_TB_RST  := $(SAR_ROOT)/tests/rtl/tb_opabias_sar_reset.sv
 RTL_TIMEOUT ?= 120
 
-.PHONY: sar-lib sar-smoke rtl-bench rtl-lint
+.PHONY: sar-lib sar-smoke rtl-bench rtl-lint rtl-reset
 
 sar-lib: $(SAR_LIB)
 
@@ -49,18 +53,26 @@ sar-smoke: $(SAR_LIB)
 	    || { cat sar_smoke.log; exit 1; }
 	@grep -E '^(code|code_reset|code_wait|done_us|half|range) = ' $(SAR_BUILD)/smoke/sar_smoke.log
 
-# The bench prints its failures as a figure and exits 0 when it ran to its end; a build
-# error, a crash, a time-out or a missing closing line is an exit 1.
-rtl-bench:
+# An Icarus bench of the SAR: $(call icarus_bench,TARGET,TOP,BENCH FILE,LOG). It prints
+# its figures and exits 0 when it ran to its end; a build error, a crash, a time-out or a
+# missing closing line ("P passed, F failed") is an exit 1.
+define icarus_bench
 	@mkdir -p $(RTL_BUILD)
-	@iverilog -g2012 -Wall -o $(RTL_BUILD)/tb_opabias_sar.vvp -s tb_opabias_sar \
-	    $(SAR_RTL) $(RTL_TB) > $(RTL_BUILD)/iverilog.log 2>&1 \
-	    || { cat $(RTL_BUILD)/iverilog.log; echo "rtl-bench: build failed"; exit 1; }
-	@timeout $(RTL_TIMEOUT) vvp -n $(RTL_BUILD)/tb_opabias_sar.vvp > $(RTL_BUILD)/rtl_bench.log 2>&1; \
-	    rc=$$?; grep -v '^VCD\|\$$finish called' $(RTL_BUILD)/rtl_bench.log; \
-	    if [ $$rc -ne 0 ]; then echo "rtl-bench: simulation exited $$rc"; exit 1; fi; \
-	    grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/rtl_bench.log \
-	    || { echo "rtl-bench: no closing line"; exit 1; }
+	@iverilog -g2012 -Wall -o $(RTL_BUILD)/$(2).vvp -s $(2) \
+	    $(SAR_RTL) $(3) > $(RTL_BUILD)/iverilog_$(4).log 2>&1 \
+	    || { cat $(RTL_BUILD)/iverilog_$(4).log; echo "$(1): build failed"; exit 1; }
+	@timeout $(RTL_TIMEOUT) vvp -n $(RTL_BUILD)/$(2).vvp > $(RTL_BUILD)/$(4).log 2>&1; \
+	    rc=$$?; grep -v '^VCD\|\$$finish called' $(RTL_BUILD)/$(4).log; \
+	    if [ $$rc -ne 0 ]; then echo "$(1): simulation exited $$rc"; exit 1; fi; \
+	    grep -Eq '^[0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/$(4).log \
+	    || { echo "$(1): no closing line"; exit 1; }
+endef
+
+rtl-bench:
+	$(call icarus_bench,rtl-bench,tb_opabias_sar,$(RTL_TB),rtl_bench)
+
+rtl-reset:
+	$(call icarus_bench,rtl-reset,tb_opabias_sar_reset,$(RTL_TB_RST),rtl_reset)
 
 rtl-lint:
 	@mkdir -p $(RTL_BUILD)

@@ -1,0 +1,25 @@
+# opabias: the datasheet's own targets (included by the top Makefile).
+#
+#   make plots             docs/plots/*.png and docs/plots/README.md from signoff's run
+#                          folders (SHEET_RUNS, default the last `signoff run`:
+#                          build/signoff/opabias); each plot names its run
+#   make datasheet-tables  the marked tables of docs/datasheet.md from SHEET_RUN's
+#                          spec/values.csv and report.json
+#   make datasheet-check   exits 1 when docs/datasheet.md's tables differ from SHEET_RUN's
+#
+# The drawn core's picture is `make layout-png`'s, the yield histogram `make yield`'s.
+
+DOCS_PYTHON ?= build/venv/bin/python
+SHEET_RUN   ?= build/signoff/opabias
+SHEET_RUNS  ?= $(SHEET_RUN)
+
+.PHONY: plots datasheet-tables datasheet-check
+
+plots:
+	$(DOCS_PYTHON) docs/plots.py $(addprefix --run ,$(SHEET_RUNS))
+
+datasheet-tables:
+	$(DOCS_PYTHON) docs/datasheet_tables.py --run $(SHEET_RUN)
+
+datasheet-check:
+	$(DOCS_PYTHON) docs/datasheet_tables.py --run $(SHEET_RUN) --check

@@ -356,3 +356,95 @@ build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's ru
 - **The first op cut flagged every series-stack top device (-200 mV at tt).** The
   source-side halves of the two-device mirror units are in triode by design. Fix: each
   stack is judged at its drain-side device.
+
+## The model bench (benches/model.py)
+
+- **The path gain as one line over all 128 codes put the model 3 codes off at the hot
+  corners** (first runs, `signoff sim ... model` at ss_hot and ff_hot, 20:05 UTC: model code
+  9 and 10 against the transistors' 12 and 13; tt, ss_cold met). Cause: at ss_hot and ff_hot
+  I0 is 14.3 uA, so the upper codes would put 1.6 to 2.3 V on REXT, beyond what the REXT
+  mirror can give under 1.62 V; G falls there (0.955 at code 51, ss_hot) and the line fitted
+  through those codes tilts near 1.0 V. Fix: the line is fitted over the codes that put
+  REXT within +-20 % of VREF, where the comparator's decisions are close and the trim ends
+  (32 to 68 codes a corner); the far codes are decided by a wide margin. Refitted from the
+  same runs: codes 12 and 13, currents within 0.04 % of the transistors'.
+- **ngspice's integrated noise is in V, not V^2**: the first cut took its square root and
+  read 16.6 mV for the comparator. Integrating onoise_spectrum^2 by hand over the same
+  points gives 0.277 mV at tt, equal to onoise_total itself. Fix: onoise_total is the rms.
+  0.277 mV is about the sampled kT/C of the two 30 fF holds (0.37 mV a side, through the
+  switches' and pins' impedance); the pair's own noise while it integrates is left out,
+  and the bench's header says so.
+- **wrdata wrote one row of a 128-long vector made in the constants plot** (its scale is one
+  point long), and `set wr_singlescale` is refused there. Fix: the path deck echoes one line
+  a code.
+- **A note of ngspice's (dynamic gmin stepping, on stderr) landed inside an echoed line**
+  at ff_cold, where one code's operating point fell to gmin stepping, and the line did not
+  parse. Cause: output and notes shared one file. Fix: the command benches' runner
+  (benches/command_deck.py) writes stdout and stderr to two files and reads both.
+- **The comparator-swap fault crashed the pin's settling measure** (the swapped top hangs
+  the comparator's 100 kOhm and 5 pF reference filter on the pin, a second pole, and the
+  check "settled within 0.1 % by 9 us" failed): a crash is no catch. Fix, and a better
+  measure: the end points of both settling runs come from operating points (codes 64 and
+  96; the pin without and with its 1 uA), so no settled check is needed. Same figures at
+  tt (0.0698 and 0.5083 us).
+- **At ff_cold every whole-top operating point falls to gmin stepping**, even with every
+  node of the top set from its own code's solution (a copy of the path deck at codes 16
+  to 18 with all 154 nodes set: 12 gmin notes for 3 points), and with `itl1=500`,
+  `gmin=1e-15`, `noopiter` or `rshunt=1e15` (no change). Other stepping options
+  (`gminsteps=10`, `srcsteps=10 gminsteps=0`) converged to points whose ITRIM read off the
+  10 Ohm strap was wrong by up to 3x (the 50 uV drop is then below the solution's own
+  error): rejected. The path deck's 129 points take about 4 minutes at ff_cold, 14 to 17 s
+  at the other four corners. Not fixed; the bench's time at ff_cold is counted in CI's.
+  A split of the sweep into four passes, each with the levels of its own middle code, was
+  tried and removed: it did not help at ff_cold and cost 10 s elsewhere.
+
+## The SAR through OpenROAD (flow/)
+
+- Padding by `get_lib_cells` stopped detailed placement (DPL-0039: a Liberty cell object,
+  three with three corners). Fix: the master's name is given.
+- The flow's POST_FINAL_REPORT hook is sourced inside one of its procedures: the report
+  file's handle was local and the next procedure failed. Fix: a global handle.
+- The RTL bench on the routed netlist with UNIT_DELAY=#1 failed 12 "asynchronous reset"
+  checks: the bench looks 1 ns after RST_N falls, the flops' model delay. A race of the
+  bench, not the netlist. Fix: UNIT_DELAY=#0.1, failures 0; one NAND2 swapped for a NOR2
+  in a copy gives 903 failures, so the run does see the netlist.
+- Icarus 13 returned 2 for `$countones(a | b)` of two zero 11-bit vectors; the reset test
+  counts with a loop.
+- This OpenSTA ignores `set_power_activity -pins` on register outputs: the search's own
+  current is not reported, only the state after DONE (the supply current row's state).
+- The slow corner is ss_n40C_1v60: at 1.60 V the cold view is slower than the hot one
+  (setup slack 96.29 against 96.84 ns on one routed block).
+- **The logic does not draw only leakage after DONE** (the architecture's supply budget says
+  it does): the clock keeps running into 19 flops and a three-buffer tree, 6.33 uW at
+  typical, 5 MHz, data still: 3.52 uA from 1.8 V (flow bench). Small against the 400 uA
+  row; the datasheet adds it to the analog supply current. Gating the clock with DONE
+  would remove it; not done (a design change no row asks for).
+
+## The error-and-noise model (model/)
+
+- The model's first tie rule dropped the bit at REXT equal to the trip point; the
+  comparator gives OUT = 1 only when INP > INN and the RTL bench keeps a bit on a tie.
+  Fix: cmp = 1 when REXT > trip. Off the code grid the two agree.
+- A test's expectation took the architecture's e^-5.5 residue (the pin's pole alone) and
+  failed with the second pole of the trim path; the test states the residue by hand for
+  the case it sets up. The model keeps both poles (tau_line 0.07 us at tt against the
+  pin's 0.51 us, model bench).
+- Not in the model, for want of a parameter from a block bench: the reference's own
+  settling after t0 (9.1 us at ff_cold against the first strobe at 9.3 us, the open
+  strobe_residue row), the supply ramp during the search (D5) and the comparator's kick on
+  REXT. The model bench compares at the 1 us ramp, where these are small.
+
+## The datasheet's benches and plots (drift, docs/plots.py)
+
+- Temperature under signoff's HSPICE compatibility: `dc temp` and `option temp` with `op`
+  both work; every point is solved by gmin stepping (about 1.3 s): 12.5 C steps, 33 s.
+  With `noopiter gminsteps=0` or `klu` the sweep's points fell back to the transient
+  operating point and read wrong (0.848 V against 0.885 V on REXT at -15 C). Fix: the
+  default sequence.
+- The first cal run with a wrdata line printed no figure ("Option 'singlescale' not
+  possible": the code vector, made of comparisons, has no time scale). Fix: it is written
+  as c + 0 x v(vdd), on linearize's 5 ns grid (0.9 MB), and the deck returns to the
+  transient's own plot for its measures; every printed figure equal to before (cal, kick,
+  ac at tt against the clean-clone run of ab9f2ee).
+- The SAR's rule on operating points stood in two decks (spread, drift); it is one file,
+  benches/sar_rule.sp, which both include in their .control sections.
