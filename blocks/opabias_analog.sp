@@ -12,8 +12,8 @@
 * Inner nets a bench may probe: ITRIM (DAC output into the sinks' master), VBNM (master
 * diode), VBN and VCN (the lines at their near end), VBP and VBPC (reference mirror).
 *
-* opabias_core is not a listed cell (it is drawn as one block): it is included here.
-* The other leaf blocks come from the configuration's cell list.
+* opabias_core (drawn) is included for a plain ngspice run; under signoff it and the other
+* leaf blocks come from the configuration's cell list (schematic or extraction).
 .include opabias_core.sp
 
 .subckt opabias_analog VDD VSS REXT VREF CMP_CLK D0 D1 D2 D3 D4 D5 D6 HALF CMP_OUT

@@ -24,7 +24,9 @@ PENDING = Path("signoff/pending")
 PROJECT = ["trimmed_current_late_release", "calibration_time_late_release", "final_error",
            "strobe_residue", "column_current", "column_current_mismatch",
            "column_current_sigma", "spread_code", "op_margin", "cmp_offset_sigma",
-           "cmp_decision", "dac_dnl_mismatch", "dac_half", "dac_drift", "column_compliance"]
+           "cmp_decision", "dac_dnl_mismatch", "dac_half", "dac_drift", "column_compliance",
+           "flow_setup_slack", "flow_hold_slack", "flow_drc", "flow_unrouted",
+           "gate_level_failures", "logic_supply_current", "core_area"]
 DRIFT = ["drift_code", "drift_current_27", "drift_current_cold", "drift_current_hot",
          "drift_cold", "drift_hot", "drift_tc"]
 HEAD = ("| row | limit | min | typical | max | unit | over | worst at | margin |\n"
