@@ -27,6 +27,21 @@ LEVELS = (("opabias_core", "blocks/opabias_core.sp"),
 # drain C0..C6, CH and the bit inverters' outputs DB*, DD*), which a level from one code
 # would steer the wrong way at another; in the core's schematic or extracted names.
 UNSTEERED = re.compile(r"^xdut\.xcmp\.|xdac[._](c[0-6h]|d[bd][0-6h])$")
+# Nodes that follow the code in a deck whose comparator stays idle (CMP_CLK low): the DAC's,
+# and the bench's own code source and bit nodes (codebits instance XB). Every other node,
+# the comparator's and REXT among them, is steered: at ff_cold, with the comparator's nodes
+# left free, every operating point fell to gmin stepping (design notes, the model bench).
+CODE_NODES = re.compile(r"xdac[._](c[0-6h]|d[bd][0-6h])$|^(d[0-6]|half|code|hin)$|^xb\.")
+
+
+def steer_top(node):
+    """The trim bench's pass 2 steers the top's nodes but the UNSTEERED."""
+    return node.startswith("xdut.") and not UNSTEERED.search(node)
+
+
+def steer_idle(node):
+    """A deck with the comparator idle steers every node but the CODE_NODES."""
+    return not CODE_NODES.search(node)
 
 
 def block_text(path):
@@ -110,9 +125,10 @@ def run_pass(run_dir, deck_path, name, n, nodesets, fail):
     return text
 
 
-def own_levels(run_dir, name, fail):
-    """Pass 1's node voltages (NAME_op1.txt) and, from them, pass 2's nodesets: every node of
-    the top (xdut) but the UNSTEERED ones. Returns (levels, nodeset text)."""
+def own_levels(run_dir, name, fail, steer=steer_top):
+    """Pass 1's node voltages (NAME_op1.txt) and, from them, pass 2's nodesets: every node
+    that steer(node) picks (by default the top's, xdut, but the UNSTEERED). Returns
+    (levels, nodeset text)."""
     levels = {}
     with open(os.path.join(run_dir, name + "_op1.txt")) as f:
         for line in f:
@@ -120,9 +136,8 @@ def own_levels(run_dir, name, fail):
             if not m:
                 fail("unparsed line in %s_op1.txt: %s" % (name, line.strip()))
             levels[m[1]] = float(m[2])
-    steer = {n: v for n, v in levels.items()
-             if n.startswith("xdut.") and "#" not in n and not UNSTEERED.search(n)}
-    if "rext" not in levels or len(steer) < 20:
-        fail("pass 1 printed %d nodes of the top and %s REXT"
-             % (len(steer), "a" if "rext" in levels else "no"))
-    return levels, "".join(".nodeset v(%s)=%.10g\n" % nv for nv in sorted(steer.items()))
+    picked = {n: v for n, v in levels.items() if "#" not in n and steer(n)}
+    if "rext" not in levels or len(picked) < 20:
+        fail("pass 1 printed %d nodes to steer and %s REXT"
+             % (len(picked), "a" if "rext" in levels else "no"))
+    return levels, "".join(".nodeset v(%s)=%.10g\n" % nv for nv in sorted(picked.items()))

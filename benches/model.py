@@ -17,7 +17,8 @@ is read from another bench or run. In $SIGNOFF_DIR, one ngspice process at a tim
                  (uA) over the codes that put REXT within +-20 % of VREF (gain_fit says
                  why not all 128)
        i0_ua     ITRIM at code 51 (76 + 51 = 127 units: I0)
-  2. benches/model_settle.sp: tau_line_us (the trim path, pin held) and tau_pin_us (the pin).
+  2. benches/model_settle.sp: tau_line_us (the trim path, pin held) and tau_pin_us (the pin,
+     at the code whose REXT from step 1 lies nearest VREF).
   3. benches/cmp.sp (the comparator bench, run here at this corner): cmp_offset_mv, its trip
      point through the pin less VREF.
   4. benches/model_noise.sp: cmp_noise_mv, the comparator's input-referred noise for one
@@ -43,7 +44,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "model"))
-from command_deck import own_levels, run_ngspice, run_pass, write_deck  # noqa: E402
+from command_deck import own_levels, run_ngspice, run_pass, steer_idle, write_deck  # noqa: E402
 
 VREF_V = 1.0
 REXT_OHM = 100e3
@@ -119,7 +120,7 @@ def main():
     # 1. the DAC over its codes and the path's gain
     run_dir, deck = write_deck("model_path", fail)
     run_pass(run_dir, deck, "model_path", 1, "", fail)
-    _, nodesets = own_levels(run_dir, "model_path", fail)
+    _, nodesets = own_levels(run_dir, "model_path", fail, steer_idle)
     text = run_pass(run_dir, deck, "model_path", 2, nodesets, fail)
     itrim, vrext = read_codes(text, "model_path's log")
     idac0, grp, resid = dac_fit(itrim)
@@ -130,8 +131,12 @@ def main():
     p["half_ua"] = (grab(text, "half64_a", "model_path's log") - itrim[64]) * 1e6
     p["gain_a"], p["gain_b"], gain_n = gain_fit(itrim, vrext)
 
-    # 2. settling of the path and of the pin
+    # 2. settling of the path and of the pin (the pin at the code whose REXT is nearest VREF)
+    pincode = min(range(128), key=lambda c: abs(vrext[c] - VREF_V))
     run_dir, deck = write_deck("model_settle", fail)
+    with open(os.path.join(run_dir, "model_settle_code.spice"), "w") as f:
+        f.write("* written by benches/model.py: the code whose REXT lies nearest VREF\n"
+                ".control\nlet pincode = %d\n.endc\n" % pincode)
     text, log = run_ngspice(run_dir, deck, "model_settle", 1, fail)
     p["tau_line_us"] = grab(text, "tau_line_us", log)
     p["tau_pin_us"] = grab(text, "tau_pin_us", log)

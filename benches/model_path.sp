@@ -3,10 +3,10 @@ model_path: the DAC over its 128 codes and the path's gain into REXT, the whole 
 * place of $SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes model_path_blocks.spice (the levels
 * above the cells) and runs this deck twice with the same circuit: pass 1 solves the top at
 * code 64 and prints every node voltage; pass 2 starts each operating point from those
-* levels (model_path_pass.spice; the trim bench's header says why) and measures: 14 to 17 s
-* at tt and the hot corners and at ss_cold. At ff_cold every operating point falls to gmin
-* stepping all the same (even with every node set from its own code's levels, and with the
-* options tried; design notes): about 4 minutes there.
+* levels (model_path_pass.spice; the trim bench's header says why) and measures. Every
+* node is steered but the DAC's code-following ones and the bench's bits
+* (benches/command_deck.py, steer_idle): with the comparator's nodes left free, every
+* point fell to gmin stepping at ff_cold (4 minutes; design notes).
 *
 * The whole analog top (opabias_analog), no mismatch: REXT an ideal 100 kOhm, VREF 1.0 V,
 * the columns at 1.0 V, CMP_CLK low (the comparator idle: it draws nothing and its inputs'

@@ -10,9 +10,13 @@ model_settle: how fast a code step reaches REXT, the whole top at one corner
 *                time from the step until the mirror's current into the pin has moved by
 *                1 - 1/e of its whole change, from the operating points at 64 and at 96
 *   tau_pin_us   the pin (100 kOhm with 5 pF, the comparator's input and the mirror's
-*                output) with Vhold open and the code held at 64: a 1 uA step into REXT at
-*                1 us; the time until REXT has moved by 1 - 1/e of its whole change, from
-*                the operating points without and with the 1 uA
+*                output) with Vhold open and the code held at pincode, the code whose REXT
+*                lies nearest VREF (model.py finds it from the path's run and sets it in
+*                model_settle_code.spice): a 1 uA step into REXT at 1 us; the time until
+*                REXT has moved by 1 - 1/e of its whole change, from the operating points
+*                without and with the 1 uA. At code 64 the hot corners put REXT beyond the
+*                mirror's headroom, where its output no longer looks like a current source
+*                (0.15 us at ss_hot there, 0.51 us near VREF).
 * Every measure starts from a sentinel: an operating point that does not converge or a
 * measure that does not fire (the response never reached 1 - 1/e of its change within
 * 5 us) prints no figure and exits 1.
@@ -44,6 +48,7 @@ Rh rext rh 1e12
 Vhold rh 0 1.0
 * the pin's run: a current step into REXT (none in the path's run)
 Iinj 0 rext PWL(0 0 1u 0 1.001u 0)
+.include model_settle_code.spice
 .nodeset v(cmpout)=0
 .nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.2} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
 .nodeset v(xdut.vbn)=0.68 v(xdut.xbuf.d1)={vdd-0.67} v(xdut.xbuf.d2)={vdd-0.67}
@@ -95,20 +100,23 @@ if tx >= nofire
 end
 let taul = tx - 1.0005u
 
-* ---- the pin, free, code held at 64: 1 uA into REXT ----
+* ---- the pin, free, code held at pincode: 1 uA into REXT ----
 alter rh r = 1e12
-alter @vcode[pwl] = [ 0 64 1 64 ]
+alter @vcode[pwl] = [ 0 $&pincode 1 $&pincode ]
+let ya = nofire
+op
+let ya = v(rext)
 alter @iinj[pwl] = [ 0 1u 1 1u ]
 let yb = nofire
 op
 let yb = v(rext)
-if yb >= nofire | yb - v64 < 0.01
-  echo model_settle: the pin's operating point with 1 uA did not converge, or REXT did not rise
+if ya >= nofire | yb >= nofire | yb - ya < 0.01
+  echo model_settle: the pin's operating points did not converge, or REXT did not rise with 1 uA
   quit 1
 end
 alter @iinj[pwl] = [ 0 0 1u 0 1.001u 1u ]
 tran 2n 6u 0 10n
-let y63 = v64 + 0.63212 * (yb - v64)
+let y63 = ya + 0.63212 * (yb - ya)
 let tx = nofire
 meas tran tx when v(rext)=$&y63 rise=1
 if tx >= nofire

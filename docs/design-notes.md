@@ -387,16 +387,23 @@ build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's ru
   measure: the end points of both settling runs come from operating points (codes 64 and
   96; the pin without and with its 1 uA), so no settled check is needed. Same figures at
   tt (0.0698 and 0.5083 us).
-- **At ff_cold every whole-top operating point falls to gmin stepping**, even with every
-  node of the top set from its own code's solution (a copy of the path deck at codes 16
-  to 18 with all 154 nodes set: 12 gmin notes for 3 points), and with `itl1=500`,
-  `gmin=1e-15`, `noopiter` or `rshunt=1e15` (no change). Other stepping options
-  (`gminsteps=10`, `srcsteps=10 gminsteps=0`) converged to points whose ITRIM read off the
-  10 Ohm strap was wrong by up to 3x (the 50 uV drop is then below the solution's own
-  error): rejected. The path deck's 129 points take about 4 minutes at ff_cold, 14 to 17 s
-  at the other four corners. Not fixed; the bench's time at ff_cold is counted in CI's.
-  A split of the sweep into four passes, each with the levels of its own middle code, was
-  tried and removed: it did not help at ff_cold and cost 10 s elsewhere.
+- **At ff_cold every whole-top operating point of the path deck fell to gmin stepping**
+  (about 1.9 s a point, 4 minutes for the 129; clean-clone CI run of c8f94c6: the model
+  fault's ff_cold run made the faults stage 8.3 minutes and CI 28.9). Tried without effect:
+  `itl1=500`, `gmin=1e-15`, `noopiter`, `rshunt=1e15`, and four passes each with the levels
+  of its own middle code. Other stepping options (`gminsteps=10`, `srcsteps=10
+  gminsteps=0`) converged to points whose ITRIM read off the 10 Ohm strap was wrong by up
+  to 3x: rejected. Cause, found by steering sets of nodes on a copy of the ff_cold deck:
+  the comparator's nodes, left free as in the trim bench (whose latch is set for its
+  strobes). With the comparator idle they hold the same levels at every code; steered
+  with the rest (every node but the DAC's code-following ones and the bench's bits), no
+  point falls to gmin stepping at ff_cold: the path deck takes 9 s there, the whole model
+  bench about 2 minutes at each corner (same figures: ff_cold error 0.0219 against 0.0222 %).
+- **The pin's time constant read 0.149 us at ss_hot and 0.418 us at ff_hot** against 0.51 us
+  elsewhere (CI run of c8f94c6): it was measured at code 64, where the hot corners' I0 puts
+  REXT beyond the mirror's headroom and its output stops looking like a current source.
+  Fix: the pin is measured at the code whose REXT lies nearest VREF (from the path deck's
+  own run), where the trim ends and the close decisions are made.
 
 ## The SAR through OpenROAD (flow/)
 
