@@ -38,10 +38,14 @@ def fail(text):
 
 
 def specs(config):
-    """Every [[spec]] of the configuration and its included limits, by name; the locked rows."""
+    """Every [[spec]] of the configuration and its included limits, by name (each marked
+    no_corners when its bench simulates no corner); the locked rows."""
     top = tomllib.loads(config.read_text())
     locked = tomllib.loads(Path(top["include"]).read_text()).get("spec", [])
-    return {r["name"]: r for r in locked + top.get("spec", [])}, [r["name"] for r in locked]
+    cornerless = {b["name"] for b in top.get("bench", []) if "no_corners" in b}
+    rows = {r["name"]: dict(r, no_corners=r["figure"].split(".")[0] in cornerless)
+            for r in locked + top.get("spec", [])}
+    return rows, [r["name"] for r in locked]
 
 
 def values(run):
@@ -72,7 +76,14 @@ def limit(spec):
     return text + (" (stretch)" if spec.get("stretch") and (lo, hi) != (None, None) else "")
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
 def over(spec, vals):
+    if spec.get("no_corners"):
+        return "a bench that simulates no corner (run at each corner's name, the same figure in each)"
+    if vals and vals[0][0].split()[0] not in CORNERS:
+        return vals[0][0]
     if "samples" in spec:
         return (f"{spec['samples']} samples at tt" if "statistic" not in spec else
                 f"{spec['statistic']} of {spec['samples']} samples at tt")
@@ -130,6 +141,8 @@ def line(name, spec, vals, pending):
     else:
         typ_text = " to ".join(dict.fromkeys((num(min(tt)), num(max(tt)))))
     graded = [(margin(spec, v), w, v) for w, v in vals]
+    if spec.get("no_corners"):
+        graded = [(m, "", v) for m, w, v in graded]
     if graded[0][0] is None:
         worst, mtext = "", ""
     else:

@@ -37,8 +37,8 @@ own.
 ## Results
 
 Figures from `signoff run signoff/opabias.toml` in the clean-clone CI run (`.ci/run`) of
-2026-12-25 17:33 UTC (verdict SIGNOFF OPEN: every item that fails is on
-`signoff/pending`; the whole CI run took 22 minutes on 8 cores). The reference core (reference, start-up,
+commit 1254212 (report of 2026-12-25 21:32 UTC; verdict SIGNOFF OPEN: every item that
+fails is on `signoff/pending`; the whole CI run took 26.4 minutes on 8 cores). The reference core (reference, start-up,
 cascode bias and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the
 kit's KLayout deck and netgen LVS (`signoff run signoff/opabias_core.toml`: SIGNOFF PASS),
 and every bench that holds it simulates its extraction (capacitance only); the
@@ -46,7 +46,9 @@ comparator, buffer and sinks are schematics (the sinks' VBN and VCN lines as est
 wire loads). "Five corners" are
 the specification's signoff corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Every row
 on the cal bench runs both supply ramps (1 us and 100 us) at each, except supply_current,
-which the locked limits judge at tt on the bench's default 1 us ramp.
+which the locked limits judge at tt on the bench's default 1 us ramp. The datasheet
+(`docs/datasheet.md`) has every row with its min, typical, max and margin, generated from
+the same run.
 
 | row | limit | result | where |
 |---|---|---|---|
@@ -60,7 +62,7 @@ which the locked limits judge at tt on the bench's default 1 us ramp.
 | kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV) | five corners, VBP from opabias_ref |
 | phase_margin | at least 55 deg | 66.6 (ff_hot) to 74.2 deg (ss_cold) | five corners, VBP from opabias_ref |
 | startup_time | at most 5 us | 2.48 us at worst (ss_hot, 1 us ramp) | extracted core, five corners, both ramps |
-| model_current, model_code | 1 %, 1 code | not measured: the model is not built (pending) | |
+| model_current, model_code | at most 1 %, 1 code | 0.015 to 0.042 %, 0 codes | five corners: the error-and-noise model on its block benches' parameters against the whole circuit's own calibration in the same run |
 | column_current (project row, R1) | every column within +-4 % of 10 uA | -0.63 to +0.45 % | five corners, both ramps |
 | column_current_mismatch / column_current_sigma (R1) | +-4 % each sample / sigma/mean at most 0.015 | -1.98 to +2.03 % / 0.0073 | tt, the trim bench's 30 samples |
 | final_error (project row, D4, R5) | within +-0.65 LSB of the trip point | -0.44 to +0.49 LSB | five corners, both ramps |
@@ -75,6 +77,12 @@ which the locked limits judge at tt on the bench's default 1 us ramp.
 | column_compliance (project row, D8) | at most 0.45 V | 0.213 to 0.281 V | five corners |
 | ref_weak_inversion / ref_startup_off (project rows, D1) | at most 0.1 / 100 nA | 0.060 to 0.088 / 0.13 to 35.8 nA | five corners |
 | rtl_failures (project row, RTL bench) | 0 | 0 | 128 thresholds, reset, open and shorted REXT |
+| flow rows (project rows: flow_drc, flow_unrouted, flow_setup_slack, flow_hold_slack) | 0, 0, at least 0 ns, at least 0 ns | 0 DRC violations, 0 unrouted nets, setup slack 96.11 ns (ss, 1.60 V, -40 C), hold slack 0.243 ns (ff, 1.95 V, -40 C) | the SAR routed by OpenROAD-flow-scripts on sky130_fd_sc_hd, 5 MHz, 5 % derate |
+| gate_level_failures, reset_unknown_rtl/_gl, reset_value_rtl/_gl (project rows) | 0 each | 0 each | the RTL bench on the routed netlist; every output known and at its reset value with RST_N low, at RTL and on the netlist |
+| logic_supply_current (printed) | | 3.52 uA | the routed SAR after DONE, 5 MHz, typical (added to supply_current: 233.3 uA in all) |
+| yield record (`make yield`) | | 1000 of 1000 draws within ±1 % at each of the five corners; sigma 0.20 to 0.35 % | `docs/yield-record.md`, from the same run |
+| drift after trim (drift bench, printed) | | -18.9 % at -40 C, +14.9 % at 85 C (2706 ppm/C) | tt, trimmed at 27 C, code held |
+| core_area (printed) | | 66,881 um2 (167.84 x 398.48 um) | the drawn core's bounding box |
 
 The untrimmed spread before trim, over the specification's 40 corners (20 PVT corners,
 each with resistors and capacitors both low and both high; `make spread`, record
@@ -97,18 +105,23 @@ Two commands, from the project's root:
     make sim     # the calibration at the typical corner: whole circuit with the drawn
                  # core extracted, SAR in d_cosim, both supply ramps; prints irext_ua
                  # (the trimmed current), code, t_cal_us
-    make test    # RTL lint and RTL bench, the sizing script's tests, the core drawn and
-                 # extracted, signoff run signoff/opabias_core.toml and
-                 # signoff/opabias.toml, then the pending list
+    make test    # RTL lint and RTL bench, the sizing script's and the model's tests, the
+                 # core drawn and extracted, signoff run signoff/opabias_core.toml and
+                 # signoff/opabias.toml (which runs the SAR's OpenROAD flow through its
+                 # flow bench), then the pending list
 
 CI (`.ci/run`) makes a Python virtual environment from `requirements.txt` and runs
 `make test`. Recorded targets, not part of the tests: `make size` (the buffer's sizing,
 docs/sizing-record.md), `make spread` (the untrimmed spread, docs/spread-record.md),
-`make layout-png` (docs/opabias_core.png).
+`make yield` (the trim-yield record, docs/yield-record.md, from a signoff run),
+`make plots` and `make datasheet-tables` (the datasheet's plots and tables, from a signoff
+run), `make flow` and `make flow-png` (the SAR alone through OpenROAD,
+docs/opabias_sar.png), `make layout-png` (docs/opabias_core.png).
 
 Tools the project needs, all on its machine: **signoff** (the project's sign-off
 command, `signoff help`), ngspice 45 with vlnggen, Verilator, g++, Icarus Verilog,
-Yosys, Magic, Netgen, KLayout with its Python (`$PYTHON_EXE`) and python3. signoff's last
+Yosys, Magic, Netgen, KLayout with its Python (`$PYTHON_EXE`), OpenROAD-flow-scripts
+(`$FLOW_HOME`, with OpenROAD) and python3. signoff's last
 line is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every
 item that failed is on the pending list (`signoff/pending`), which `make test` prints
 after the run; SIGNOFF FAIL or ERROR stops `make test`.
@@ -140,16 +153,18 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 |---|---|
 | `blocks/` | one SPICE subcircuit a block: `opabias_ref`, `opabias_dac`, `opabias_core`, `opabias_cmp`, `opabias_buf`, `opabias_sinks`, `opabias_analog` |
 | `rtl/` | `opabias_sar.sv`, its d_cosim wrapper, `rtl.mk` (Verilator library, RTL bench, lint) |
-| `benches/` | ngspice decks (cal, cmp, sinks, kick, ac, ref, dac, startup, spread, sar_smoke), the command benches trim and op (`trim.py`, `op.py` with their decks `trim.sp`, `op.sp`, and `command_deck.py`, the part they share), `spread.py` and `benches.mk` (make spread) |
+| `benches/` | ngspice decks (cal with its circuit `cal_top.sp`, cmp, sinks, kick, ac, ref, dac, startup, spread, drift, sar_smoke, `sar_rule.sp` the SAR's rule on operating points), the command benches trim, op and model (`trim.py`, `op.py`, `model.py` with their decks `trim.sp`, `op.sp`, `model_path.sp`, `model_settle.sp`, `model_noise.sp`, `model_top.sp`, and `command_deck.py`, the part they share), `spread.py` and `benches.mk` (make spread) |
+| `model/` | the error-and-noise model (`opabias_model.py`), the yield record's generator (`yield.py`), `model.mk` (make yield) |
+| `flow/` | the SAR through OpenROAD-flow-scripts: `config.mk`, `constraint.sdc`, the flow's Tcl hooks, `flow.sh`, the flow bench `flow_bench.py`, `flow.mk` (make flow) |
 | `sizing/` | the buffer's corner-pruning sizing script (`size_buf.py`, its reward and corner selector, its ngspice decks), `sizing.mk` (make size) |
 | `layout/` | `opabias_core.py` (the core drawn with klayout.db), `merge_units.py` (joins the extraction's parallel unit transistors), `layout.mk` |
 | `signoff/` | `opabias.toml`, `opabias_core.toml`, the copies of the locked limits, `pending` |
-| `tests/` | `rtl/` the SAR's RTL bench; `sizing/` the sizing script's tests; `faults/` planted test bugs |
-| `docs/` | `design-notes.md` (each design failure, cause, fix), `review.md` (the design reviews' findings and the run that covers each), `sizing-record.md`, `spread-record.md` (generated), `opabias_core.png` (the drawn core) |
+| `tests/` | `rtl/` the SAR's RTL and reset benches; `sizing/` the sizing script's tests; `model/` the model's tests; `cases/` test inputs the project wrote; `faults/` planted test bugs |
+| `docs/` | `datasheet.md`, `design-notes.md` (each design failure, cause, fix), `review.md` (the design reviews' findings and the run that covers each), `sizing-record.md`, `spread-record.md`, `yield-record.md` (generated), `plots/` (the datasheet's curves, generated by `plots.py`), `datasheet_tables.py`, `opabias_core.png` (the drawn core), `opabias_sar.png` (the routed SAR) |
 
 ## Not built yet
 
-The error-and-noise model and its yield record, the SAR's OpenROAD flow and the
-datasheet (the next issue's work); the comparator, buffer and sinks are not drawn. Not
-met: strobe_residue and op_margin (see `signoff/pending` and the design notes). Each is a
-line of `signoff/pending`.
+The comparator, buffer and sinks are not drawn (their rows are judged on their
+schematics). Not met: strobe_residue and op_margin, each after its recorded attempts (see
+`signoff/pending` and the design notes). A second trimmed output for the pixel source
+followers and recalibration on request are later work.

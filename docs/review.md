@@ -57,6 +57,18 @@ marked "(design run)".
 | R5 | the cal bench resolved no comparator decision | breakpoints every 0.2 ns from 10 ns before each strobe for 260 ns, checked in every run; the trip point found in the same run | row final_error (cal.final_err_lsb within +-0.65 LSB), both ramps, five corners | covered: final_err_lsb -0.44 to +0.49 LSB |
 | R6 | D1's spread bench and D2's op bench not built | both built | rows spread_code and op_margin; `make spread` | spread covered (spread_code 12 to 96 at the five corners; make spread: 12 to 97 over the 40); op_margin **unmet** at the hot corners (-232.7 mV at ss_hot, -138.8 mV at ff_hot, pending) |
 
+## The model, the flow and the datasheet (the last three parts of the specification)
+
+Each part, the test or run that covers it, and what that run gave: the clean-clone CI run of
+commit 1254212 (report of 2026-12-25 21:32 UTC) unless named otherwise.
+
+| part | built | test or run | result |
+|---|---|---|---|
+| error-and-noise model (requirement 5) | `model/opabias_model.py`: the DAC's base, groups and HALF, the path gain, the two settling poles, the comparator's offset and noise, the SAR's rule with its cycle counts read from the RTL | rows model_current and model_code: the model bench (`benches/model.py`) takes every parameter from block simulations at the corner and compares with the whole circuit's own calibration in the same run; `tests/model` (47 pytest cases: known answers, the rule against the RTL in Icarus, bad input) in `make test` | covered: 0.015 to 0.042 %, 0 codes at the five corners; tests pass |
+| trim-yield record | `model/yield.py`, `make yield`: 1,000 seeded draws a corner with the trim bench's 30-sample sigmas and the `.noise` run's noise | `docs/yield-record.md` from the CI run above (generated, names the run and commit) | 1000 of 1000 within ±1 % at each corner; every draw outside ±2 % listed (none) |
+| SAR through OpenROAD (requirement 4) | `flow/`: sky130_fd_sc_hd, 5 MHz, CORNERS slow fast (typ for power), 5 % derate, hold margin 0.1 ns | flow bench: rows flow_drc, flow_unrouted, flow_setup_slack (slow), flow_hold_slack (fast); gate_level_failures (the RTL bench on the routed netlist with the kit's functional models); reset_unknown_rtl/_gl and reset_value_rtl/_gl (Icarus, from an unknown state) | covered: 0, 0, 96.11 ns, 0.243 ns, 0 failures, 0 unknown and 0 wrong outputs at RTL and on the netlist; logic supply current 3.52 uA printed |
+| datasheet (requirement 6) | `docs/datasheet.md`, its tables by `docs/datasheet_tables.py` from the run's `spec/values.csv`, its plots by `docs/plots.py` from the run's folders; drift bench (`benches/drift.sp`) | `make datasheet-tables`, `make plots`, `make yield` on the CI run above | written; every table and plot names that run. Not checked in CI (`make datasheet-check` is a recorded target) |
+
 ## Planted faults
 
 | fault | what it plants | caught by |
@@ -64,3 +76,4 @@ marked "(design run)".
 | tests/faults/sar_keep_sense.patch | the SAR keeps a bit on the wrong comparator sense | row rtl_failures |
 | tests/faults/sinks_vcn_diode.patch | the VCN generator's XVB diode-connected on its own drain instead of biased from VCN | row column_compliance, at every corner (signoff's faults check) |
 | tests/faults/opabias_core_mu5_via.patch | the drawn core: DAC bit 5's units lose the via onto their middle track | LVS of `signoff run signoff/opabias_core.toml` |
+| tests/faults/analog_cmp_swap.patch | the analog top wires the comparator's inputs the wrong way round (REXT on VREF's input, VREF on INP) | row model_code, at every corner (signoff's faults check; at tt on a patched copy the transistors ended at code 127 against the model's 45) |
