@@ -50,6 +50,8 @@ def specs(config):
 
 def values(run):
     rows = {}
+    if not (run / "spec" / "values.csv").is_file():
+        fail(f"{run}/spec/values.csv: missing (run signoff run signoff/opabias.toml first)")
     with open(run / "spec" / "values.csv", newline="") as f:
         reader = csv.reader(f)
         if next(reader, None) != ["row", "where", "value", "unit", "netlist"]:

@@ -37,8 +37,9 @@ own.
 ## Results
 
 Figures from `signoff run signoff/opabias.toml` in the clean-clone CI run (`.ci/run`) of
-commit 1254212 (report of 2026-12-25 21:32 UTC; verdict SIGNOFF OPEN: every item that
-fails is on `signoff/pending`; the whole CI run took 26.4 minutes on 8 cores). The reference core (reference, start-up,
+commit 7838497 (report of 2026-12-25 22:00 UTC; verdict SIGNOFF OPEN: every item that
+fails is on `signoff/pending`; the whole CI run took 25.9 minutes on 8 cores; every
+figure equal to the run of commit 1254212, the same code). The reference core (reference, start-up,
 cascode bias and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the
 kit's KLayout deck and netgen LVS (`signoff run signoff/opabias_core.toml`: SIGNOFF PASS),
 and every bench that holds it simulates its extraction (capacitance only); the

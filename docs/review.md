@@ -60,7 +60,7 @@ marked "(design run)".
 ## The model, the flow and the datasheet (the last three parts of the specification)
 
 Each part, the test or run that covers it, and what that run gave: the clean-clone CI run of
-commit 1254212 (report of 2026-12-25 21:32 UTC) unless named otherwise.
+commit 7838497 (report of 2026-12-25 22:00 UTC; every figure equal to the run of commit 1254212, the same code) unless named otherwise.
 
 | part | built | test or run | result |
 |---|---|---|---|
