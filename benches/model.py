@@ -30,7 +30,13 @@ The parameters are written to model_params.txt (the model's input format). The m
 prediction is noiseless (a transient has no noise). Figures:
   err_pct      |I_model - I_transistors| / I_transistors x 100 (row model_current)
   code_diff    |code_model - code_transistors| (row model_code)
-  err_signed_pct, code_model, code_top, irext_model_ua, irext_top_ua, and the parameters
+  err_at_code_pct  |I_model(code_transistors, HALF on) - I_transistors| / I_transistors x 100:
+               the model's transfer at the code the transistors hold, which neither
+               search forces (both loops hold their own current within half an LSB of
+               10 uA, so err_pct alone says little of the model's transfer; row
+               model_current_at_code)
+  err_signed_pct, code_model, code_top, irext_model_ua, irext_top_ua,
+  irext_model_at_code_ua, and the parameters
   fit_resid_pct  the worst residual of the DAC's group fit over the 128 codes, % of ITRIM
   gain_codes_n   how many codes the path gain's line was fitted over
 
@@ -174,7 +180,14 @@ def main():
     params = opabias_model.read_params(params_path)
     pred = opabias_model.predict(params)
     err = (pred.irext_ua / irext_top - 1.0) * 100
+    # the model's transfer at the transistors' own final code: both searches hold their
+    # current within half an LSB of VREF / REXT, so err_pct is mostly set by the loops;
+    # this figure is not
+    at_code = opabias_model.i_rext(params, int(code_top), 1)
+    err_code = (at_code / irext_top - 1.0) * 100
     print("err_pct = %.4f" % abs(err))
+    print("err_at_code_pct = %.4f" % abs(err_code))
+    print("irext_model_at_code_ua = %.5f" % at_code)
     print("code_diff = %d" % abs(pred.code - int(code_top)))
     print("err_signed_pct = %.4f" % err)
     print("code_model = %d" % pred.code)

@@ -21,7 +21,7 @@ from pathlib import Path
 
 PENDING = Path("signoff/pending")
 # The project's main rows; the specification's rows are every row of its locked file.
-PROJECT = ["trimmed_current_late_release", "calibration_time_late_release", "final_error",
+PROJECT = ["model_current_at_code", "trimmed_current_late_release", "calibration_time_late_release", "final_error",
            "strobe_residue", "column_current", "column_current_mismatch",
            "column_current_sigma", "spread_code", "op_margin", "cmp_offset_sigma",
            "cmp_decision", "dac_dnl_mismatch", "dac_half", "dac_drift", "column_compliance",

@@ -66,7 +66,8 @@ def icarus(name, out, sources, top, defines, figures):
     """Build and run one bench; its figures and its closing line must be there."""
     vvp = out / f"{name}.vvp"
     log = out / f"{name}.log"
-    cmd = ["iverilog", "-g2012", *defines, "-o", str(vvp), "-s", top, *map(str, sources)]
+    cmd = ["iverilog", "-g2012", "-I", str(ROOT / "tests/rtl"), *defines, "-o", str(vvp),
+           "-s", top, *map(str, sources)]
     build = subprocess.run(cmd, capture_output=True, text=True)
     (out / f"{name}_build.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:

@@ -58,7 +58,7 @@ sar-smoke: $(SAR_LIB)
 # missing closing line ("P passed, F failed") is an exit 1.
 define icarus_bench
 	@mkdir -p $(RTL_BUILD)
-	@iverilog -g2012 -Wall -o $(RTL_BUILD)/$(2).vvp -s $(2) \
+	@iverilog -g2012 -Wall -I$(SAR_ROOT)/tests/rtl -o $(RTL_BUILD)/$(2).vvp -s $(2) \
 	    $(SAR_RTL) $(3) > $(RTL_BUILD)/iverilog_$(4).log 2>&1 \
 	    || { cat $(RTL_BUILD)/iverilog_$(4).log; echo "$(1): build failed"; exit 1; }
 	@timeout $(RTL_TIMEOUT) vvp -n $(RTL_BUILD)/$(2).vvp > $(RTL_BUILD)/$(4).log 2>&1; \

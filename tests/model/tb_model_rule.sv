@@ -17,16 +17,11 @@ module tb_model_rule;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp = 1'b0;
-  logic [6:0] code;
-  logic       half, cmp_clk, done, range;
   real        thr = 0.0;
   int         edges = 0;        // rising edges since the release: 1 at E1
   string      strobes = "";
 
-  opabias_sar dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp),
-      .code(code), .half(half), .cmp_clk(cmp_clk), .done(done), .range(range)
-  );
+  `include "sar_dut.svh"
 
   always #(Period / 2) clk = ~clk;
 

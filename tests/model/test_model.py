@@ -72,7 +72,8 @@ def test_the_rule_is_the_rtls(tmp_path):
     """rtl/opabias_sar.sv under Icarus Verilog with an ideal DAC and comparator
     (tests/model/tb_model_rule.sv): its strobe cycles and final codes are the model's."""
     vvp = str(tmp_path / "tb.vvp")
-    subprocess.run(["iverilog", "-g2012", "-o", vvp, "-s", "tb_model_rule", om.SAR_RTL,
+    subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "tests", "rtl"), "-o", vvp,
+                    "-s", "tb_model_rule", om.SAR_RTL,
                     os.path.join(ROOT, "tests", "model", "tb_model_rule.sv")],
                    check=True, capture_output=True, text=True, timeout=60)
     out = subprocess.run(["vvp", "-n", vvp], check=True, capture_output=True, text=True,

@@ -30,13 +30,8 @@ module tb_opabias_sar;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp = 1'b0;
-  logic [6:0] code;
-  logic       half, cmp_clk, done, range;
 
-  opabias_sar dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp),
-      .code(code), .half(half), .cmp_clk(cmp_clk), .done(done), .range(range)
-  );
+  `include "sar_dut.svh"
 
   always #(Period / 2) clk = ~clk;   // rising edges at 100 + k x 200 ns
 

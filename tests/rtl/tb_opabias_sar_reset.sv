@@ -23,13 +23,8 @@ module tb_opabias_sar_reset;
   logic       clk = 1'bx;
   logic       rst_n = 1'bx;
   logic       cmp = 1'bx;
-  logic [6:0] code;
-  logic       half, cmp_clk, done, range;
 
-  opabias_sar dut (
-      .clk(clk), .rst_n(rst_n), .cmp(cmp),
-      .code(code), .half(half), .cmp_clk(cmp_clk), .done(done), .range(range)
-  );
+  `include "sar_dut.svh"
 
   // The eleven output bits and their reset values, {range, done, cmp_clk, half, code}.
   localparam logic [10:0] ResetValue = {1'b0, 1'b0, 1'b0, 1'b0, 7'd64};

@@ -63,7 +63,8 @@ the same run.
 | kickback_settling / kickback_50ns (stretch) | at most 100 / 50 ns | 0 ns (the line stays within 2 mV) | five corners, VBP from opabias_ref |
 | phase_margin | at least 55 deg | 66.6 (ff_hot) to 74.2 deg (ss_cold) | five corners, VBP from opabias_ref |
 | startup_time | at most 5 us | 2.48 us at worst (ss_hot, 1 us ramp) | extracted core, five corners, both ramps |
-| model_current, model_code | at most 1 %, 1 code | 0.015 to 0.042 %, 0 codes | five corners: the error-and-noise model on its block benches' parameters against the whole circuit's own calibration in the same run |
+| model_current, model_code | at most 1 %, 1 code | 0.015 to 0.042 %, 0 codes | five corners, 1 us ramp: the error-and-noise model on its block benches' parameters against the whole circuit's own calibration in the same run |
+| model_current_at_code (project row) | at most 1 % | MODEL_AT_CODE | as above: the model's current at the transistors' own final code, which neither search forces |
 | column_current (project row, R1) | every column within +-4 % of 10 uA | -0.63 to +0.45 % | five corners, both ramps |
 | column_current_mismatch / column_current_sigma (R1) | +-4 % each sample / sigma/mean at most 0.015 | -1.98 to +2.03 % / 0.0073 | tt, the trim bench's 30 samples |
 | final_error (project row, D4, R5) | within +-0.65 LSB of the trip point | -0.44 to +0.49 LSB | five corners, both ramps |

@@ -405,6 +405,14 @@ build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's ru
   Fix: the pin is measured at the code whose REXT lies nearest VREF (from the path deck's
   own run), where the trim ends and the close decisions are made.
 
+- **The row model_current could hardly fail** (found at the review of this change): both
+  the model's search and the transistors' hold their current within half an LSB of
+  10 uA, so two currents that agree to 1 % say little of the model's transfer (a model
+  with its gain 2 % off still lands within an LSB of 10 uA, on another code). Fix: the
+  bench also prints the model's current at the transistors' own final code against
+  theirs (err_at_code_pct), which neither loop forces, held to the same 1 % by the
+  project row model_current_at_code; model_code stays the sharper of the locked two.
+
 ## The SAR through OpenROAD (flow/)
 
 - Padding by `get_lib_cells` stopped detailed placement (DPL-0039: a Liberty cell object,
@@ -417,6 +425,10 @@ build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's ru
   in a copy gives 903 failures, so the run does see the netlist.
 - Icarus 13 returned 2 for `$countones(a | b)` of two zero 11-bit vectors; the reset test
   counts with a loop.
+- The RTL and reset benches' two make recipes, folded into one canned recipe, first ran
+  with `$$$$` for the shell's `$`: make's call already halves `$$`, so the shell read its
+  own process id ("Illegal number: 952rc"). Fix: `$$` inside the define; both benches
+  rerun (4093 and 11 checks passed, the keep-sense fault still 1756 failures).
 - This OpenSTA ignores `set_power_activity -pins` on register outputs: the search's own
   current is not reported, only the state after DONE (the supply current row's state).
 - The slow corner is ss_n40C_1v60: at 1.60 V the cold view is slower than the hot one
@@ -455,3 +467,7 @@ build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's ru
   ac at tt against the clean-clone run of ab9f2ee).
 - The SAR's rule on operating points stood in two decks (spread, drift); it is one file,
   benches/sar_rule.sp, which both include in their .control sections.
+- The first tables from a CI run said "five corners" for the flow's rows and split the
+  core area's "where" into words: signoff runs a bench with no_corners once under each
+  corner's name, and names a layout figure's place in words. Fix: the tables script
+  marks a no_corners bench's rows as such and prints any other place as it stands.
