@@ -37,9 +37,8 @@ own.
 ## Results
 
 Figures from `signoff run signoff/opabias.toml` in the clean-clone CI run (`.ci/run`) of
-commit 7838497 (report of 2026-12-25 22:00 UTC; verdict SIGNOFF OPEN: every item that
-fails is on `signoff/pending`; the whole CI run took 25.9 minutes on 8 cores; every
-figure equal to the run of commit 1254212, the same code). The reference core (reference, start-up,
+commit 3d85686 (report of 2026-12-25 23:00 UTC; verdict SIGNOFF OPEN: every item that
+fails is on `signoff/pending`; the whole CI run took 26.2 minutes on 8 cores). The reference core (reference, start-up,
 cascode bias and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the
 kit's KLayout deck and netgen LVS (`signoff run signoff/opabias_core.toml`: SIGNOFF PASS),
 and every bench that holds it simulates its extraction (capacitance only); the
@@ -64,7 +63,7 @@ the same run.
 | phase_margin | at least 55 deg | 66.6 (ff_hot) to 74.2 deg (ss_cold) | five corners, VBP from opabias_ref |
 | startup_time | at most 5 us | 2.48 us at worst (ss_hot, 1 us ramp) | extracted core, five corners, both ramps |
 | model_current, model_code | at most 1 %, 1 code | 0.015 to 0.042 %, 0 codes | five corners, 1 us ramp: the error-and-noise model on its block benches' parameters against the whole circuit's own calibration in the same run |
-| model_current_at_code (project row) | at most 1 % | MODEL_AT_CODE | as above: the model's current at the transistors' own final code, which neither search forces |
+| model_current_at_code (project row) | at most 1 % | 0.015 to 0.042 % (codes equal at every corner, so the same figures) | as above: the model's current at the transistors' own final code, which neither search forces |
 | column_current (project row, R1) | every column within +-4 % of 10 uA | -0.63 to +0.45 % | five corners, both ramps |
 | column_current_mismatch / column_current_sigma (R1) | +-4 % each sample / sigma/mean at most 0.015 | -1.98 to +2.03 % / 0.0073 | tt, the trim bench's 30 samples |
 | final_error (project row, D4, R5) | within +-0.65 LSB of the trip point | -0.44 to +0.49 LSB | five corners, both ramps |

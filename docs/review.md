@@ -60,11 +60,11 @@ marked "(design run)".
 ## The model, the flow and the datasheet (the last three parts of the specification)
 
 Each part, the test or run that covers it, and what that run gave: the clean-clone CI run of
-commit 7838497 (report of 2026-12-25 22:00 UTC; every figure equal to the run of commit 1254212, the same code) unless named otherwise.
+commit 3d85686 (report of 2026-12-25 23:00 UTC) unless named otherwise.
 
 | part | built | test or run | result |
 |---|---|---|---|
-| error-and-noise model (requirement 5) | `model/opabias_model.py`: the DAC's base, groups and HALF, the path gain, the two settling poles, the comparator's offset and noise, the SAR's rule with its cycle counts read from the RTL | rows model_current and model_code, and the project row model_current_at_code (the model's current at the transistors' own code, which the loops do not force): the model bench (`benches/model.py`) takes every parameter from block simulations at the corner and compares with the whole circuit's own calibration in the same run; `tests/model` (47 pytest cases: known answers, the rule against the RTL in Icarus, bad input) in `make test` | covered: 0.015 to 0.042 %, 0 codes at the five corners; tests pass |
+| error-and-noise model (requirement 5) | `model/opabias_model.py`: the DAC's base, groups and HALF, the path gain, the two settling poles, the comparator's offset and noise, the SAR's rule with its cycle counts read from the RTL | rows model_current and model_code, and the project row model_current_at_code (the model's current at the transistors' own code, which the loops do not force): the model bench (`benches/model.py`) takes every parameter from block simulations at the corner and compares with the whole circuit's own calibration in the same run; `tests/model` (47 pytest cases: known answers, the rule against the RTL in Icarus, bad input) in `make test` | covered: 0.015 to 0.042 %, 0 codes, and 0.015 to 0.042 % at the transistors' own codes, at the five corners; tests pass |
 | trim-yield record | `model/yield.py`, `make yield`: 1,000 seeded draws a corner with the trim bench's 30-sample sigmas and the `.noise` run's noise | `docs/yield-record.md` from the CI run above (generated, names the run and commit) | 1000 of 1000 within ±1 % at each corner; every draw outside ±2 % listed (none) |
 | SAR through OpenROAD (requirement 4) | `flow/`: sky130_fd_sc_hd, 5 MHz, CORNERS slow fast (typ for power), 5 % derate, hold margin 0.1 ns | flow bench: rows flow_drc, flow_unrouted, flow_setup_slack (slow), flow_hold_slack (fast); gate_level_failures (the RTL bench on the routed netlist with the kit's functional models); reset_unknown_rtl/_gl and reset_value_rtl/_gl (Icarus, from an unknown state) | covered: 0, 0, 96.11 ns, 0.243 ns, 0 failures, 0 unknown and 0 wrong outputs at RTL and on the netlist; logic supply current 3.52 uA printed |
 | datasheet (requirement 6) | `docs/datasheet.md`, its tables by `docs/datasheet_tables.py` from the run's `spec/values.csv`, its plots by `docs/plots.py` from the run's folders; drift bench (`benches/drift.sp`) | `make datasheet-tables`, `make plots`, `make yield` on the CI run above | written; every table and plot names that run. Not checked in CI (`make datasheet-check` is a recorded target) |
