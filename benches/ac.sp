@@ -18,10 +18,10 @@ opabias ac bench: loop gain of the unity-gain buffer with the line load
 .include ../blocks/opabias_sinks.sp
 
 Vdd vdd 0 {vdd}
-Xref vdd 0 vbp vbpc opabias_ref
+Xref vdd 0 0 vbp vbpc vbpr opabias_ref
 Itrim vdd itrim 10u
 Vib vdd vddb 0
-Xbuf vddb 0 vbnm inn vbn vbp opabias_buf
+Xbuf vddb 0 vbnm inn vbn vbpr opabias_buf
 Xs vdd 0 itrim vbnm vbn vcn col col col col col col col col rext opabias_sinks
 Vc col 0 1.0
 Rext rext 0 100k

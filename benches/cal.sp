@@ -1,13 +1,16 @@
 cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 * opabias_analog with the SAR (rtl/opabias_sar.sv through d_cosim, benches/sar_dcosim.sp).
 * Bench: REXT an ideal 100 kOhm with 5 pF of pin capacitance; VREF an ideal 1.0 V; the
-* 5 MHz clock; the eight columns held at 1.0 V by their own sources (so the VDD current
-* excludes them); VDD ramps from 0 to {vdd} in {tramp}. t0 is the instant VDD first
-* reaches 0.999 x 1.62 V; RST_N is released at t0 + {trel} (trel = 0 unless a row sets it:
-* the port's window is t0 to t0 + 10.9 us). With {phase} = 1 the clock is shifted so that
-* a rising edge comes 2 ns before the release: the SAR's first edge then comes a whole
-* cycle after the release, the worst phase for the calibration time (design review R4). The run ends at t0 + 40 us, or 33 us after t0 + trel when that is later, so a late
-* release still shows DONE and settles.
+* clock at {fclk} (5 MHz unless a row sets it); the eight columns held at 1.0 V by their
+* own sources (so the VDD current excludes them); VDD ramps from 0 to {vdd} in {tramp}. t0
+* is the instant VDD first reaches 0.999 x 1.62 V; RST_N is released at t0 + {trel} (trel =
+* 0 unless a row sets it: the port's window ends at t0 + 10.9 us), or, with {vrel} > 0,
+* where the rising VDD reaches {vrel} (the window's early end, before t0 on the 100 us
+* ramp). The clock runs from about 1 us before the release. With {phase} = 1 the clock is
+* shifted so that a rising edge comes 2 ns before the release: the SAR's first edge then
+* comes a whole cycle after the release, the worst phase for the calibration time (design
+* review R4). The run ends at t0 + 40 us, or 33 us after the release when that is later,
+* so a late release still shows DONE and settles.
 * Time step: at most 5 ns ... 20 ns, except from 10 ns before each strobe's rising edge
 * for 260 ns, where a bench source's breakpoints every 0.2 ns hold it there: the latch's
 * decision is resolved only at 0.2 ns (design notes, comparator; design review R5). The

@@ -1,10 +1,11 @@
 * cal_top: the whole circuit calibrating itself at power-up, as the cal bench and the model
 * bench's whole-top run simulate it (included by benches/cal.sp and benches/model_top.sp; their
 * headers say what each measures). opabias_analog with the SAR in d_cosim; REXT an ideal
-* 100 kOhm with 5 pF, VREF an ideal 1.0 V, the 5 MHz clock, the columns at 1.0 V; VDD ramps
-* from 0 to {vdd} in {tramp}; RST_N released at t0 + {trel}, with {phase} = 1 just after a
-* clock edge; breakpoints every 0.2 ns around each strobe. The code reaches the top from the
-* SAR, or, with Vforce at 1, from a forced code (the cal bench's operating points after the
+* 100 kOhm with 5 pF, VREF an ideal 1.0 V, the clock at {fclk} (5 MHz), the columns at 1.0 V;
+* VDD ramps from 0 to {vdd} in {tramp}; RST_N released at t0 + {trel}, or, with {vrel} > 0,
+* early, when the rising VDD reaches {vrel}; with {phase} = 1 just after a clock edge;
+* breakpoints every 0.2 ns around each strobe. The code reaches the top from the SAR, or,
+* with Vforce at 1, from a forced code (the cal bench's operating points after the
 * transient).
 .include ../blocks/opabias_analog.sp
 .include sar_dcosim.sp
@@ -12,35 +13,44 @@
 
 .param tramp = 1u
 .param trel = 0
+.param vrel = 0
 .param phase = 0
+.param fclk = 5e6
 .param rext = 100k
 .param t0 = {0.999 * 1.62 / vdd * tramp}
-.param tstop = {t0 + max(40u, trel + 33u)}
+* the release: at t0 + trel, or where the ramp reaches vrel
+.param trls={vrel>0?vrel/vdd*tramp:t0+trel}
+.param tstop = {max(t0 + 40u, trls + 33u)}
+* tcp: the clock's period; wait: the SAR's wait before its first bit (WaitCycles in
+* rtl/opabias_sar.sv; the run checks the 0.2 ns steps at every strobe, so a wrong value here
+* fails it)
+.param tcp={1/fclk}
+.param wait = 16
 * tck: the clock's first rising edge (0.1 us, or with phase = 1 so that an edge lands 2 ns
 * before the release); e1: E1, the SAR's first rising clock edge after the release
-.param tck = {phase > 0.5 ? t0 + trel - 2n - floor((t0 + trel - 2n)/0.2u)*0.2u : 0.1u}
-.param e1 = {tck + (floor((t0 + trel - tck)/0.2u) + 1)*0.2u}
+.param tck = {phase > 0.5 ? trls - 2n - floor((trls - 2n)/tcp)*tcp : 0.1u}
+.param e1 = {tck + (floor((trls - tck)/tcp) + 1)*tcp}
 
 * supply ramp; RST_N and CLK follow VDD (a 0/1 V level times VDD)
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
-Vrel rel 0 PWL(0 0 {t0 + trel} 0 {t0 + trel + 1n} 1)
+Vrel rel 0 PWL(0 0 {trls} 0 {trls + 1n} 1)
 Brst rst_n 0 v = v(vdd) * v(rel)
-* 5 MHz, rising edges at tck + k x 0.2 us; held low until about 1 us before t0 (the SAR's
-* reset is asynchronous and RST_N holds it until t0, so earlier edges only cost time steps
-* in the 100 us ramp)
-.param tck1 = {tck + max(0, floor((t0 - 1u - tck)/0.2u))*0.2u}
-Vck ck1 0 PULSE(0 1 {tck1} 1n 1n 99n 200n)
+* the clock, rising edges at tck + k x tcp; held low until about 1 us before the release
+* (the SAR's reset is asynchronous and RST_N holds it until then, so earlier edges only
+* cost time steps in the 100 us ramp)
+.param tck1 = {tck + max(0, floor((trls - 1u - tck)/tcp))*tcp}
+Vck ck1 0 PULSE(0 1 {tck1} 1n 1n {tcp/2 - 1n} {tcp})
 Bclk clk 0 v = v(vdd) * v(ck1)
 
-* breakpoints every 0.2 ns from 10 ns before each strobe (cycle 14 of bit k, E1 + (46 +
-* 16 k) x 0.2 us) for 260 ns: 325 pulses of 0.8 ns, each with four corners
-Vw0 w0 0 PULSE(0 1 {e1 + 46*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw1 w1 0 PULSE(0 1 {e1 + 62*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw2 w2 0 PULSE(0 1 {e1 + 78*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw3 w3 0 PULSE(0 1 {e1 + 94*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw4 w4 0 PULSE(0 1 {e1 + 110*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw5 w5 0 PULSE(0 1 {e1 + 126*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw6 w6 0 PULSE(0 1 {e1 + 142*0.2u - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+* breakpoints every 0.2 ns from 10 ns before each strobe (cycle 16 of bit k, E1 + (wait + 16
+* + 17 k) clock periods) for 260 ns: 325 pulses of 0.8 ns, each with four corners
+Vw0 w0 0 PULSE(0 1 {e1 + (wait + 16)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw1 w1 0 PULSE(0 1 {e1 + (wait + 33)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw2 w2 0 PULSE(0 1 {e1 + (wait + 50)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw3 w3 0 PULSE(0 1 {e1 + (wait + 67)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw4 w4 0 PULSE(0 1 {e1 + (wait + 84)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw5 w5 0 PULSE(0 1 {e1 + (wait + 101)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
+Vw6 w6 0 PULSE(0 1 {e1 + (wait + 118)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
 * and from 190 ns for 260 ns: the trip point's one-strobe trials (strobe at 200 ns)
 Vw7 w7 0 PULSE(0 1 190n 0.2n 0.2n 0.2n 0.8n 325)
 
@@ -83,3 +93,6 @@ Bck ack 0 v = v(force) > 0.5 ? v(vdd) * v(fck) : v(cmp_clk)
 * the comparator's SR latch starts at OUT = 0 (its operating point with both inputs high is
 * metastable)
 .ic v(cmp_out)=0
+* steer the operating points after the transient (the reference's lines; every point is
+* solved from scratch under signoff's HSPICE compatibility)
+.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.0} v(xdut.vbpr)={vdd-0.7}

@@ -10,7 +10,7 @@
 .include codebits.sp
 Vdd vdd 0 {vdd}
 Vit itrim 0 0.9
-XC vdd 0 d0 d1 d2 d3 d4 d5 d6 half itrim vbp vbpc opabias_core
+XC vdd 0 d0 d1 d2 d3 d4 d5 d6 half itrim vbp vbpc 0 vbpr opabias_core
 Vcode code 0 0
 Vhalf hin 0 0
 XB vdd 0 code hin d0 d1 d2 d3 d4 d5 d6 half codebits

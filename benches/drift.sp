@@ -45,7 +45,7 @@ XB vdd 0 code hin d0 d1 d2 d3 d4 d5 d6 half codebits
 Vcode code 0 64
 Vhin hin 0 0
 .nodeset v(cmpout)=0
-.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.2} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
+.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.0} v(xdut.vbpr)={vdd-0.7} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
 .nodeset v(xdut.vbn)=0.68 v(xdut.xbuf.d1)={vdd-0.67} v(xdut.xbuf.d2)={vdd-0.67}
 + v(xdut.xbuf.nd)={vdd-0.67} v(xdut.xbuf.tail)=0.17 v(xdut.xbuf.x1)=0.43
 + v(xdut.xbuf.x2)=0.43 v(xdut.xbuf.vc)=1.0 v(xdut.xbuf.nb)=0.6

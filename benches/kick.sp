@@ -25,10 +25,10 @@ opabias kick bench: every column drain steps 0.5 -> 1.5 V in 1 ns and back
 .include ../blocks/opabias_sinks.sp
 
 Vdd vdd 0 {vdd}
-Xref vdd 0 vbp vbpc opabias_ref
+Xref vdd 0 0 vbp vbpc vbpr opabias_ref
 Itrim vdd itrim 10u
 Vib vdd vddb 0
-Xbuf vddb 0 vbnm vbn vbn vbp opabias_buf
+Xbuf vddb 0 vbnm vbn vbn vbpr opabias_buf
 Xs vdd 0 itrim vbnm vbn vcn col col col col col col col col7 rext opabias_sinks
 Vstep col 0 pwl(0 0.5 1u 0.5 1.001u 1.5 2u 1.5 2.001u 0.5 3u 0.5)
 Vam7 col col7 0

@@ -3,9 +3,9 @@ model_top: the whole circuit's own calibration, for the model bench
 * $SIGNOFF_NETLIST and writes the levels above the cells, sar_dcosim.sp and cal_top.sp
 * (the circuit of the cal bench: its header says what it is) into the run's folder.
 * The 1 us supply ramp, RST_N released at t0 (the instant VDD first reaches 0.999 x 1.62 V),
-* the clock at its default phase: the locked rows' own case. The run ends 32 us after t0:
-* DONE comes 28.8 to 29.0 us after t0, and REXT then settles with HALF on for about 3 us
-* (six of the pin's time constants). Time step as in the cal bench (0.2 ns around each
+* the clock at its default phase: the locked rows' own case. The run ends 30.5 us after
+* t0: DONE comes 27.0 to 27.2 us after t0, and REXT then settles with HALF on for about
+* 3 us (six of the pin's time constants). Time step as in the cal bench (0.2 ns around each
 * strobe), so the comparator decides as it does there.
 * Figures:
 *   code      the final code (the bits against VDD/2 at the end)
@@ -20,7 +20,7 @@ model_top: the whole circuit's own calibration, for the model bench
 .include sar_dcosim.sp
 .include cal_top.sp
 
-.param tend = {t0 + 32u}
+.param tend = {t0 + 30.5u}
 .save v(vdd) v(rext) v(done) v(half) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .tran 5n {tend} 0 20n
 

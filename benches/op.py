@@ -28,21 +28,26 @@ rule). Nets are read with the core's inner hierarchy flattened ('xref.p2m' and
   stack      its drain is a stack's middle node (a net that is the channel terminal of
              exactly two MOS of one model with one gate net, and no gate): the source-side
              part of a series-stacked long device is in triode by design; the stack is
-             checked at its drain-side device
+             checked at its drain-side device. The reference's VBPC stack (MLB in its
+             linear region under the cascode MCB, one gate) is such a stack
   dummy      drain and source on one net: a drawn dummy, no current
   switch     a PMOS with a channel terminal on the DAC's output ITRIM or on VSS: the DAC's
              steering switches (in triode when on, off when steered away) and the fixed
              group's always-on switch (in triode by design)
   logic      its gate on a bit input (D0..D6, HALF) or on the output of a device so gated:
              the DAC's bit inverters, logic at the rails
-  startup    its gate or a channel terminal on the reference's start-up node SU: MS1 and
-             MS4 (off once the loop runs), MS3 (holds SU low, in triode by design), the
-             top of the pull-up chain MS2 (starved by design; the rest of the chain is
-             stack)
+  startup    its gate or a channel terminal on the reference's start-up node SU: MS1,
+             MS4 and MS5 (off once the loop runs), MS3 (holds SU low, in triode by
+             design), the top of the pull-up chain MS2 (starved by design; the rest of
+             the chain is stack)
   comparator under xdut.xcmp (its own block, not extracted): idle with CLK low, its
              switches on at no drop, its logic at the rails, its latch precharged
   vx         an NMOS with its gate on VCN and its source on VSS (the sinks' XVB): in its
              linear region by design, its drop sets the sinks' Vds
+  powerdown  its gate on VSS or on the reference's PDB: the core's power-down input is
+             tied to VSS in the analog top, so its inverter, the pull-ups and pull-downs
+             that hold the lines in power-down (off) and the start-up chain's PD switch
+             (on, at no drop) sit at the rails
 
 Exits non-zero, with no figure, when ngspice fails or reports an error or a failed
 analysis, a device or line is missing or unparsed, or the listing holds no MOS.
@@ -156,8 +161,10 @@ def main():
     logic_out = {x["d"] for x in dev.values() if x["g"] in BITS} - {"vdd", "0"}
     logic_in = BITS | logic_out
     su = "xdut.xcore.xref_su"
-    if su not in channel:
-        fail("the start-up node %s is not in the netlist" % su)
+    pdb = "xdut.xcore.xref_pdb"
+    for n in (su, pdb):
+        if n not in channel and n not in gates:
+            fail("the reference's node %s is not in the netlist" % n)
 
     def rule(name, x):
         if name.startswith("m.xdut.xcmp."):
@@ -174,6 +181,8 @@ def main():
             return "startup"
         if x["kind"] == "n" and x["g"] == "xdut.vcn" and x["s"] == "0":
             return "vx"
+        if x["g"] in ("0", pdb) or pdb in (x["d"], x["s"]):
+            return "powerdown"
         return ""
 
     judged = []

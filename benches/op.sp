@@ -42,7 +42,7 @@ Vhin hin 0 0
 * nodesets as in the trim bench: rough levels that hold over the corners; they only steer
 * the first Newton step (the latch's OUT at 0, the reference's mirror, the buffer)
 .nodeset v(cmpout)=0
-.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.2} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
+.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.0} v(xdut.vbpr)={vdd-0.7} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
 .nodeset v(xdut.vbn)=0.68 v(xdut.xbuf.d1)={vdd-0.67} v(xdut.xbuf.d2)={vdd-0.67}
 + v(xdut.xbuf.nd)={vdd-0.67} v(xdut.xbuf.tail)=0.17 v(xdut.xbuf.x1)=0.43
 + v(xdut.xbuf.x2)=0.43 v(xdut.xbuf.vc)=1.0 v(xdut.xbuf.nb)=0.6

@@ -1,10 +1,11 @@
 * ref: opabias_ref alone at one corner. A cascoded copy of 127 mirror units (as a DAC group
-* would be: each unit two w=0.84 l=12 in series on VBP, under a w=0.42 l=2 cascode on VBPC)
+* would be: each unit two w=0.84 l=12 in series on VBP, under a w=0.84 l=1 cascode on VBPC)
 * into 0.9 V (about where the sinks' master diode holds ITRIM) gives I0.
 * Figures:
 *   i0_ua      the copy's current at the corner's supply
 *   idd_ua     the reference's own supply current (the copy excluded)
-*   isu_na     current left in the start-up branch once the loop runs
+*   isu_na     current left in the start-up branch once the loop runs: the pull-up chain
+*              MS2 (into MS3) and whatever MS1, MS4 and MS5 still draw from VBPR, VBPC, VBP
 *   ic_mn1     inversion coefficient of MN1 (the denser device of the K:1 pair), from
 *              r = (gm/Id at I0) / (gm/Id in weak inversion): IC = (1/r - 1/2)^2 - 1/4 (EKV).
 *              The weak-inversion gm/Id is read off a replica of MN1 at the same drain
@@ -16,11 +17,11 @@
 Vdd vdd 0 {vdd}
 * ammeter on the reference's own supply
 Vir vdd vddr 0
-X1 vddr 0 vbp vbpc opabias_ref
+X1 vddr 0 0 vbp vbpc vbpr opabias_ref
 * I0 copy: 127 units + cascode, drain held at 0.9 V by Vout (bench elements)
 XMOA pom vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMOB po vbp pom vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMOC out vbpc po vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 m=127 mult=127 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMOC out vbpc po vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 m=127 mult=127 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Vout out 0 0.9
 * replica of MN1 for the weak-inversion gm/Id (bench element, no connection to the block)
 XREP nr gr 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=0.25 m=96 mult=96 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -31,8 +32,8 @@ set num_threads=1
 op
 let i0_ua = i(vout)*1e6
 let idd_ua = i(vir)*1e6
-* start-up branch: the pull-up chain (into MS3) and whatever MS1 still draws from VBP
-let isu_na = (abs(@m.x1.xms2a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xms1.msky130_fd_pr__nfet_01v8[id]))*1e9
+* start-up branch: the pull-up chain (into MS3) and whatever MS1, MS4 and MS5 still draw
+let isu_na = (abs(@m.x1.xms2a.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xms1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xms4.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xms5.msky130_fd_pr__nfet_01v8[id]))*1e9
 let idm = @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 let gmid_op = @m.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm]/idm
 let vnm = v(x1.nm1)

@@ -2,10 +2,11 @@ opabias sar_smoke: the SAR in d_cosim against a behavioural DAC and comparator
 * A check that the d_cosim model of opabias_sar loads and searches: ideal 5 MHz clock,
 * RST_N released at 1 us, a behavioural DAC v(dac) = code + HALF/2 (in LSB) and a
 * comparator that gives CMP = VDD when the DAC exceeds 45.3 LSB. The search must end
-* at code 45, with DONE E1 + 144 cycles after the release, E1 being the first rising
-* clock edge after it (here 100 ns after: DONE at 28.9 us).
-* Figures: code (final), code_reset (held in reset), code_wait (during the wait),
-* done_us (DONE rising, from the release), half, range (both in V/VDD, 0 or 1).
+* at code 45, with DONE at E1 + 135 cycles, E1 being the first rising clock edge after
+* the release (here 100 ns after it: DONE 27.1 us after the release, at 28.1 us).
+* Figures: code (final), code_reset (held in reset), code_wait (in the 16-cycle wait, E1
+* to E1 + 3.2 us: read at 3 us), done_us (DONE rising, from the release), half and range
+* (both in V/VDD, 0 or 1).
 
 .include sar_dcosim.sp
 
@@ -40,7 +41,7 @@ let t_done = nofire
 let vdd_end = nofire
 let t_strobe7 = nofire
 meas tran dac_reset find v(dac) at=0.5u
-meas tran dac_wait find v(dac) at=5u
+meas tran dac_wait find v(dac) at=3u
 meas tran dac_end find v(dac) at=39u
 meas tran half_end find v(half) at=39u
 meas tran range_end find v(range) at=39u

@@ -33,10 +33,10 @@ opabias sinks bench: buffer and sinks on the real reference, ideal 10 uA ITRIM, 
 * DC {vdd} for the operating point and the sweep; the transient (ramp_offset_uv) starts at
 * {vdd} - 0.1 V and ramps to {vdd} at 20 mV/us from 2 us to 7 us
 Vdd vdd 0 dc {vdd} pwl(0 {vdd-0.1} 2u {vdd-0.1} 7u {vdd} 30u {vdd})
-Xref vdd 0 vbp vbpc opabias_ref
+Xref vdd 0 0 vbp vbpc vbpr opabias_ref
 Itrim vdd itrim 10u
 Vib vdd vddb 0
-Xbuf vddb 0 vbnm vbn vbn vbp opabias_buf
+Xbuf vddb 0 vbnm vbn vbn vbpr opabias_buf
 Xs vdd 0 itrim vbnm vbn vcn col0 col col col col col col col rext opabias_sinks
 Vc0 col0 0 1.0
 Vc col 0 1.0
@@ -55,7 +55,7 @@ let vcn_v = v(vcn)
 let ratio_err_pct = (irext/10e-6 - 1)*100
 let vrext_v = v(rext)
 let col_rext_err_pct = (icol/irext - 1)*100
-let i0_ua = @m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[id]*127/32*ua
+let i0_ua = @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[id]*127/32*ua
 let ibuf_ua = i(vib)*ua
 let sink_vov_mv = (@m.xs.xc0s.msky130_fd_pr__nfet_01v8[vgs] - @m.xs.xc0s.msky130_fd_pr__nfet_01v8[vth])*1000
 let casc_vdsat_mv = @m.xs.xc0c.msky130_fd_pr__nfet_01v8_lvt[vdsat]*1000
@@ -82,11 +82,11 @@ echo "sink_vov_mv = $&sink_vov_mv"
 echo "casc_vdsat_mv = $&casc_vdsat_mv"
 let mmin = 10
 set mdev = none
-let mg = abs(@m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-echo "margin $&mg xbuf.xpbb"
+let mg = abs(@m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - @m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+echo "margin $&mg xbuf.xpb"
 if mg < mmin
   let mmin = mg
-  set mdev = xbuf.xpbb
+  set mdev = xbuf.xpb
 end
 let mg = abs(@m.xbuf.xnb.msky130_fd_pr__nfet_01v8[vds]) - @m.xbuf.xnb.msky130_fd_pr__nfet_01v8[vdsat]
 echo "margin $&mg xbuf.xnb"

@@ -85,7 +85,7 @@ Vf fn 0 0.7
 * the buffer's inner nodes and the master diode, it converges in a few tens of ms. The
 * levels are rough (they hold over the corners); nodesets only steer, each solution is
 * the circuit's own.
-.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.2} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
+.nodeset v(xdut.vbp)={vdd-0.8} v(xdut.vbpc)={vdd-1.0} v(xdut.vbpr)={vdd-0.7} v(xdut.itrim)=0.68 v(xdut.vbnm)=0.68
 .nodeset v(xdut.vbn)=0.68 v(xdut.xbuf.d1)={vdd-0.67} v(xdut.xbuf.d2)={vdd-0.67}
 + v(xdut.xbuf.nd)={vdd-0.67} v(xdut.xbuf.tail)=0.17 v(xdut.xbuf.x1)=0.43
 + v(xdut.xbuf.x2)=0.43 v(xdut.xbuf.vc)=1.0 v(xdut.xbuf.nb)=0.6

@@ -18,9 +18,9 @@
 
 .subckt opabias_analog VDD VSS REXT VREF CMP_CLK D0 D1 D2 D3 D4 D5 D6 HALF CMP_OUT
 + COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7
-XCORE VDD VSS D0 D1 D2 D3 D4 D5 D6 HALF ITRIM VBP VBPC opabias_core
+XCORE VDD VSS D0 D1 D2 D3 D4 D5 D6 HALF ITRIM VBP VBPC VSS VBPR opabias_core
 XCMP  VDD VSS REXT VREF CMP_CLK CMP_OUT opabias_cmp
 * unity gain: INP on the master diode, INN and OUT on the VBN line
-XBUF  VDD VSS VBNM VBN VBN VBP opabias_buf
+XBUF  VDD VSS VBNM VBN VBN VBPR opabias_buf
 XSNK  VDD VSS ITRIM VBNM VBN VCN COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 REXT opabias_sinks
 .ends opabias_analog

@@ -1,9 +1,9 @@
 * opabias_buf: unity-gain bias buffer, two-stage OTA with cascode (Ahuja) compensation.
 * Used with INP = VBNM (master diode), INN = OUT = VBN (the line); level 0.6 to 0.95 V.
-* Bias from VBP: a PMOS copy of the reference mirror (32 units of I0/127, 2.6 uA at tt)
-* into an NMOS diode; the tail and the second-stage sink are 8x and 46x copies of it.
-* VBP carries the untrimmed I0, so every bias here follows I0: 0.7x at ss_cold, 1.35x at
-* ss_hot and ff_hot. Supply current 146 uA at tt (budget 150 uA), 102 to 198 uA over the
+* Bias from VBP, which the analog top ties to the reference's own line VBPR: a PMOS copy of
+* the reference's mirror (32/127 of I0, 2.6 uA at tt) into an NMOS diode; the tail and the
+* second-stage sink are 8x and 46x copies of it. VBPR carries the untrimmed I0, so every
+* bias here follows I0: 0.7x at ss_cold, 1.35x at ss_hot and ff_hot. Supply current 146 uA at tt (budget 150 uA), 102 to 198 uA over the
 * 40 sizing corners.
 * Sizes: XNT, XN6, XP6, XNC1/XNC2, XCC, XRDMP and XCDMP are the ones sizing/size_buf.py
 * chose by corner pruning (docs/sizing-record.md: 553 simulations, every one of the 40
@@ -19,10 +19,9 @@
 .subckt opabias_buf VDD VSS INP INN OUT VBP
 
 * ---- bias: VBP copy into an NMOS diode ----
-* 32 units of the reference's mirror unit (two lvt PMOS w=0.84 l=12 in series; the VBP
-* contract): 32/127 of I0.
-XPBA NBM VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=32 mult=32 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPBB NB VBP NBM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=32 mult=32 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* the reference's mirror device (lvt w=4.45 l=8 m=24 carries I0) at 32/127 of its width:
+* 32/127 of I0, with 27 um2 of gate on the reference's fast line
+XPB NB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=8 m=8 mult=8 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * unit nfet_01v8 W/L 8 at 2.6 uA (3.6 uA at the hot corners): Vdsat 0.09 V at ss_hot, where
 * VBN is lowest against the lvt pair's Vgs (0.52 V at 13 uA): W/L 4 left the tail 46 mV
 * over its Vdsat there
@@ -42,12 +41,11 @@ XN2 X2 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=8 mult=8 ad=1.45 as=1.
 * capacitance small
 XNC1 D1 VC X1 VSS sky130_fd_pr__nfet_01v8_lvt w=6.53 l=0.5 m=4 mult=4 ad=1.8937 as=1.8937 pd=13.64 ps=13.64
 XNC2 D2 VC X2 VSS sky130_fd_pr__nfet_01v8_lvt w=6.53 l=0.5 m=4 mult=4 ad=1.8937 as=1.8937 pd=13.64 ps=13.64
-* cascode gate VC = TAIL + Vgs of a strongly inverted lvt diode (w=0.42 l=4, 1.3 uA from 16
-* VBP units): X1, X2 sit Vgs(XND) - Vgs(XNC) = 0.18 to 0.37 V above TAIL, so VC tracks the
+* cascode gate VC = TAIL + Vgs of a strongly inverted lvt diode (w=0.42 l=4, 1.3 uA from a
+* 16/127 copy on VBP): X1, X2 sit Vgs(XND) - Vgs(XNC) = 0.18 to 0.37 V above TAIL, so VC tracks the
 * input level and the pair keeps 127 mV over its Vdsat at every corner (least at ff_cold).
 * XND's current returns through the tail: the pair runs on 8 units less it (7 % less).
-XPCA VCM VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPCB VC VBP VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 m=16 mult=16 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPC VC VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.36 l=8 m=4 mult=4 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XND VC VC TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 m=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * load W=16 L=2 (w=4 m=4): Vsg 0.67 V at tt, 0.81 V at ss_cold, so the cascodes' drains
 * sit >= 0.81 V at 1.62 V (D2); 32 um^2, its 10.9 mV.um mismatch adds about 1 mV at the

@@ -99,7 +99,7 @@ XRS RX VBN_1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 m=2 mult=2 ad=2.9 as=2.9 p
 * so REXT's current follows VDD there (design notes, strobe residue under a ramp).
 XPD PS1 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=6 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCD PB PA PS1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRP PB PA VSS sky130_fd_pr__res_high_po w=0.35 l=18
+XRP PB PA VSS sky130_fd_pr__res_high_po w=0.35 l=21
 XPO PS2 PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=6 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPCO REXT PA PS2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=6 mult=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

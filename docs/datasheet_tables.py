@@ -3,14 +3,31 @@
     python docs/datasheet_tables.py [--run build/signoff/opabias] [--config ...] [--check]
 
 Reads the run's spec/values.csv (row, where, value, unit, netlist) and report.json (its
-verdict and date), and the rows' limits from signoff/opabias.toml and the file it
+verdict and its time), and the rows' limits from signoff/opabias.toml and the file it
 includes. Rewrites only what lies between `<!-- table:NAME begin -->` and
 `<!-- table:NAME end -->`. A missing marker, a row with no value that is not on
 signoff/pending, or an unparsed line stops it with exit code 1; --check writes nothing
 and exits 1 when the file differs from what it would write.
+
+A run is named by its commit and its report's time only (run_stamp, which docs/plots.py
+and model/yield.py use too), never by the folder it sits in:
+  time    report.json's modification time, UTC (signoff's report has no date field)
+  commit  `git rev-parse --short HEAD` of the checkout that holds the run folder (signoff
+          writes it under the project's root, build/signoff/NAME), read when the
+          generator runs: signoff leaves no commit in the run; a run folder in no checkout
+          takes this script's own checkout. When report.json lists the run's inputs (a
+          sha256 a file, its path from the project's root, which is the checkout's top),
+          each file git tracks must equal
+          that commit's, and each one git neither has at that commit nor ignores (a
+          generated file, under build/) stops the script: the run was not made at that
+          commit. Ignored inputs are not compared (their sources are). Uncommitted changes
+          to tracked files at generation time are named beside the commit.
+No git, no HEAD, or an input that differs stops the generator with exit code 1; it never
+prints a placeholder for the commit.
 """
 import argparse
 import csv
+import hashlib
 import json
 import re
 import subprocess
@@ -18,8 +35,10 @@ import sys
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
+from typing import NamedTuple
 
 PENDING = Path("signoff/pending")
+HERE = Path(__file__).resolve().parent  # this script's checkout: docs/ of the project
 # The project's main rows; the specification's rows are every row of its locked file.
 PROJECT = ["model_current_at_code", "trimmed_current_late_release", "calibration_time_late_release", "final_error",
            "strobe_residue", "column_current", "column_current_mismatch",
@@ -156,23 +175,152 @@ def line(name, spec, vals, pending):
             f"{spec.get('unit', '')} | {over(spec, vals)}{part} | {worst} | {mtext} |")
 
 
-def run_line(run):
-    report = run / "report.json"
+# ---- naming a run: its commit and its report's time ------------------------------------
+
+class RunUnnamed(ValueError):
+    """The run's commit or time cannot be determined."""
+
+
+class RunStamp(NamedTuple):
+    commit: str    # short hash, with " with uncommitted changes" when the checkout had any
+    time: str      # report.json's time, "YYYY-MM-DD HH:MM UTC"
+    verdict: str   # report.json's verdict (None when it has none)
+    how: str       # how the commit was found and checked, in words
+
+    @property
+    def name(self):
+        return f"commit {self.commit}, report of {self.time}"
+
+
+def _git(where, *args, stdin=None):
+    """git -C where ARGS: (exit code, stdout as bytes); (None, b"") when git is not there."""
     try:
-        verdict = json.loads(report.read_text())["verdict"]
-    except (OSError, ValueError, KeyError) as e:
-        fail(f"{report}: no verdict ({e})")
+        r = subprocess.run(["git", "-C", str(where), *args], input=stdin, capture_output=True)
+    except OSError:
+        return None, b""
+    return r.returncode, r.stdout
+
+
+def _blobs(top, names):
+    """{name: sha256 of its file at HEAD, or None when HEAD has no such file}."""
+    code, out = _git(top, "cat-file", "--batch",
+                     stdin="".join(f"HEAD:{n}\n" for n in names).encode())
+    if code != 0:
+        raise RunUnnamed(f"{top}: git cat-file failed on HEAD's files")
+    found, at = {}, 0
+    for n in names:
+        end = out.index(b"\n", at)
+        head = out[at:end].split()
+        at = end + 1
+        found[n] = None  # "<name> missing", or not a file
+        if len(head) == 3 and head[2].isdigit():  # "<sha> <type> <size>", then the object
+            size = int(head[2])
+            if head[1] == b"blob":
+                found[n] = hashlib.sha256(out[at:at + size]).hexdigest()
+            at += size + 1
+    return found
+
+
+def _few(names, shown=5):
+    return ", ".join(names[:shown]) + (f" and {len(names) - shown} more"
+                                       if len(names) > shown else "")
+
+
+class NoCheckout(RunUnnamed):
+    """No git checkout holds the folder (or git is not there)."""
+
+
+def checkout(where):
+    """(top folder, short hash of HEAD) of the git checkout that holds `where`; raises
+    NoCheckout when there is none, RunUnnamed when it has no commit."""
+    code, out = _git(where, "rev-parse", "--show-toplevel")
+    if code != 0:
+        raise NoCheckout(f"{where}: in no git checkout (or no git): the run's commit cannot "
+                         "be determined")
+    top = out.decode().strip()
+    code, out = _git(top, "rev-parse", "--short", "HEAD")
+    if code != 0 or not out.strip():
+        raise RunUnnamed(f"{top}: git names no HEAD commit: the run's commit cannot be "
+                         "determined")
+    return top, out.decode().strip()
+
+
+def changed(top):
+    """Whether the checkout at `top` has uncommitted changes to tracked files."""
+    code, out = _git(top, "status", "--porcelain", "--untracked-files=no")
+    if code != 0:
+        raise RunUnnamed(f"{top}: git status failed")
+    return bool(out.strip())
+
+
+def run_stamp(run):
+    """The run in `run` (a signoff out folder) named by its commit and its report's time;
+    see the header. Raises RunUnnamed."""
+    run = Path(run).resolve()
+    report = run / "report.json"
+    if not report.is_file():
+        raise RunUnnamed(f"{report}: missing (the run's record, which holds its time)")
+    try:
+        rep = json.loads(report.read_text())
+    except ValueError as e:
+        raise RunUnnamed(f"{report}: not JSON ({e})") from None
+    if not isinstance(rep, dict):
+        raise RunUnnamed(f"{report}: not a signoff report (no object)")
     when = datetime.fromtimestamp(report.stat().st_mtime, timezone.utc)
-    git = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
-                         capture_output=True, text=True)
-    commit = f", checkout at commit {git.stdout.strip()}" if git.returncode == 0 else ""
-    if commit and subprocess.run(["git", "-C", str(run), "status", "--porcelain", "--untracked-files=no"],
-                                 capture_output=True, text=True).stdout.strip():
+    where = "the checkout that holds the run folder"
+    try:
+        top, commit = checkout(run)
+    except NoCheckout:
+        where = "the generator's own checkout (the run folder is in no git checkout)"
+        try:
+            top, commit = checkout(HERE)
+        except RunUnnamed as e:
+            raise RunUnnamed(f"{run}: in no git checkout, and {e}") from None
+    how = f"read from git when this was generated: the HEAD of {where}"
+    inputs = rep.get("inputs")
+    if inputs is None:
+        how += "; report.json lists no inputs to check it against"
+    elif not isinstance(inputs, dict):
+        raise RunUnnamed(f"{report}: its inputs are not a table of files")
+    else:
+        names = sorted(inputs)
+        at_head = _blobs(top, names) if names else {}
+        absent = [n for n in names if at_head[n] is None]
+        code, out = _git(top, "check-ignore", "--stdin", stdin="".join(
+            n + "\n" for n in absent).encode()) if absent else (1, b"")
+        if code not in (0, 1):
+            raise RunUnnamed(f"{top}: git check-ignore failed")
+        ignored = set(out.decode().splitlines())
+        differ = [n for n in names if at_head[n] is not None and at_head[n] != inputs[n]]
+        untracked = [n for n in absent if n not in ignored]
+        if differ or untracked:
+            parts = ([f"{_few(differ)} differ"] if differ else []) + (
+                [f"{_few(untracked)} not in it"] if untracked else [])
+            raise RunUnnamed(f"{report}: the run was not made at commit {commit} ({where}): "
+                             f"of its inputs, {'; '.join(parts)}")
+        compared = len(names) - len(absent)
+        how += (f"; the {compared} inputs of the run that git tracks (report.json's sha256 of "
+                f"each) equal that commit's files"
+                + (f", {len(ignored)} generated ones (ignored by git) not compared"
+                   if ignored else ""))
+    if changed(top):
         commit += " with uncommitted changes"
-    return (f"Figures from the signoff run in `{run}` (report of {when:%Y-%m-%d %H:%M} UTC, "
-            f"verdict SIGNOFF {verdict}{commit}), generated by `docs/datasheet_tables.py`; "
-            "min, typical and max are over the row's runs, typical being the tt value or the "
-            "mean of the samples, and the margin is the worst run's distance to the limit.")
+        how += "; the checkout had uncommitted changes to tracked files when this was generated"
+    return RunStamp(commit, f"{when:%Y-%m-%d %H:%M} UTC", rep.get("verdict"), how)
+
+
+def run_line(run):
+    try:
+        stamp = run_stamp(run)
+    except RunUnnamed as e:
+        fail(str(e))
+    if stamp.verdict is None:
+        fail(f"{run}/report.json: no verdict")
+    return (f"Figures from the signoff run of commit {stamp.commit} (report of {stamp.time}, "
+            f"verdict SIGNOFF {stamp.verdict}), generated by `docs/datasheet_tables.py`; the "
+            f"commit was {stamp.how}. Min, typical and max are over the row's runs, typical "
+            "being the tt value or the mean of the samples, and the margin is the worst run's "
+            "distance to the limit.")
 
 
 def main():

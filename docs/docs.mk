@@ -7,6 +7,11 @@
 #                          spec/values.csv and report.json
 #   make datasheet-check   exits 1 when docs/datasheet.md's tables differ from SHEET_RUN's
 #
+# Every generator names a run by its commit and its report's time (UTC) only, never by
+# its folder: the commit is git's HEAD of the checkout that holds the run folder, read
+# when the generator runs (signoff leaves no commit in the run) and checked against the
+# inputs report.json lists (docs/datasheet_tables.py's run_stamp). A run whose commit
+# cannot be determined, or whose inputs are not that commit's, stops the generator.
 # The drawn core's picture is `make layout-png`'s, the yield histogram `make yield`'s.
 
 DOCS_PYTHON ?= build/venv/bin/python

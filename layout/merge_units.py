@@ -4,15 +4,15 @@
     python3 layout/merge_units.py build/extracted/opabias_core.spice OUT.spice
 
 Magic extracts the drawn core (`signoff extract signoff/opabias_core.toml opabias_core`)
-as 2,700 separate transistors: every mirror unit, cascode and dummy of the arrays is its
+as 2,800 separate transistors: every mirror unit, cascode and dummy of the arrays is its
 own instance. Transistors of one model and size whose four terminals sit on the same nets
 (drain and source either way round) are one device drawn as N units; this script writes
 them as one instance with m=N mult=N, which is how the schematic writes a group. The
 kit's mismatch divides by sqrt(l*w*mult), so the joined group draws the mismatch of its
 summed area, as a group of the schematic does. Every capacitor, resistor and MIM that
 Magic extracted is copied unchanged, so the netlist keeps all of the extracted
-capacitance; only the run time of a transient changes (about 2,700 transistors to about
-130).
+capacitance; only the run time of a transient changes (about 2,800 transistors to about
+120).
 
 Exits non-zero on a line it cannot read.
 """

@@ -156,8 +156,10 @@ def read_sar_constants(path=SAR_RTL):
         raise ValueError("%s: EndCycle %d is not WaitCycles + 7 x (DecidePhase + 1) = %d"
                          % (path, sar["EndCycle"],
                             sar["WaitCycles"] + NBITS * sar["cycles_per_bit"]))
-    if not 0 < sar["StrobePhase"] < sar["DecidePhase"]:
-        raise ValueError("%s: StrobePhase %d does not come before DecidePhase %d"
+    # the strobe's cycle may be the decision's own: the comparator decides early in it and
+    # its latch holds the answer to the edge that ends it
+    if not 0 < sar["StrobePhase"] <= sar["DecidePhase"]:
+        raise ValueError("%s: StrobePhase %d comes after DecidePhase %d"
                          % (path, sar["StrobePhase"], sar["DecidePhase"]))
     return sar
 

@@ -19,10 +19,10 @@ opabias sizing bench: the buffer on its line and the reference's VBP, at one cor
 
 Vdd vdd0 0 {vdd}
 Vrmp vdd vdd0 dc 0 pwl(0 0 1u 0)
-Xref vdd 0 vbp vbpc opabias_ref
+Xref vdd 0 0 vbp vbpc vbpr opabias_ref
 Itrim vdd itrim 10u
 Vib vdd vddb 0
-Xbuf vddb 0 vbnm inn vbn vbp opabias_buf
+Xbuf vddb 0 vbnm inn vbn vbpr opabias_buf
 Xs vdd 0 itrim vbnm vbn vcn col col col col col col col col rext opabias_sinks
 Vstep col 0 dc 1.0 pwl(0 0.5 0.1u 0.5 0.101u 1.5 0.4u 1.5 0.401u 0.5 0.7u 0.5)
 Rext rext 0 100k

@@ -38,13 +38,13 @@ echo "@m i0_ua $&sz_i0"
 echo "@m ibuf_ua $&sz_ib"
 echo "@m offset_mv $&sz_off"
 let sz_mg = vector(10)
-let sz_mg[0] = abs(@m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xpbb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sz_mg[0] = abs(@m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sz_mg[1] = abs(@m.xbuf.xnt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xnt.msky130_fd_pr__nfet_01v8[vdsat])
 let sz_mg[2] = abs(@m.xbuf.xn1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuf.xn1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sz_mg[3] = abs(@m.xbuf.xn2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuf.xn2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sz_mg[4] = abs(@m.xbuf.xnc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuf.xnc1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sz_mg[5] = abs(@m.xbuf.xnc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xbuf.xnc2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sz_mg[6] = abs(@m.xbuf.xpcb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xpcb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let sz_mg[6] = abs(@m.xbuf.xpc.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xpc.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sz_mg[7] = abs(@m.xbuf.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sz_mg[8] = abs(@m.xbuf.xp6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbuf.xp6.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let sz_mg[9] = abs(@m.xbuf.xn6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbuf.xn6.msky130_fd_pr__nfet_01v8[vdsat])

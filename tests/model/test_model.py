@@ -40,12 +40,12 @@ def ideal(vref=1.0, offset_mv=0.0, tau_pin=0.0, tau_line=0.0):
 # ---- the SAR's constants ---------------------------------------------------------------
 
 def test_sar_constants_come_from_the_rtl():
-    assert SAR["WaitCycles"] == 32
-    assert SAR["StrobePhase"] == 14
-    assert SAR["DecidePhase"] == 15
-    assert SAR["EndCycle"] == 144 == 32 + 7 * 16
+    assert SAR["WaitCycles"] == 16
+    assert SAR["StrobePhase"] == 16
+    assert SAR["DecidePhase"] == 16
+    assert SAR["EndCycle"] == 135 == 16 + 7 * 17
     assert SAR["start_code"] == 64
-    assert SAR["cycles_per_bit"] == 16
+    assert SAR["cycles_per_bit"] == 17
 
 
 def _rtl_copy(tmp_path, old, new):
@@ -57,13 +57,13 @@ def _rtl_copy(tmp_path, old, new):
 
 
 def test_sar_constant_missing_fails(tmp_path):
-    path = _rtl_copy(tmp_path, "localparam logic [3:0] StrobePhase = 4'd14;", "")
+    path = _rtl_copy(tmp_path, "localparam logic [4:0] StrobePhase = 5'd16;", "")
     with pytest.raises(ValueError, match="0 localparam StrobePhase"):
         om.read_sar_constants(path)
 
 
 def test_sar_constants_that_disagree_fail(tmp_path):
-    path = _rtl_copy(tmp_path, "EndCycle = 8'd144;", "EndCycle = 8'd150;")
+    path = _rtl_copy(tmp_path, "EndCycle = 8'd135;", "EndCycle = 8'd150;")
     with pytest.raises(ValueError, match="EndCycle 150 is not"):
         om.read_sar_constants(path)
 
@@ -182,35 +182,46 @@ def test_step_response_known_values():
 
 def test_slow_settling_makes_the_wrong_decision_worked_by_hand():
     # Target 0.955 V (95.5 codes): settled, 96 is dropped and the search ends at 95.
-    # Bit 5's trial steps REXT from 0.64 to 0.96 V at cycle 48; its strobe comes 14 cycles
-    # (2.8 us) later, where a single pole tau leaves 0.96 - 0.32 e^(-2.8/tau). That is
-    # below 0.955 V (the bit wrongly kept) when e^(-2.8/tau) > 0.005/0.32, i.e.
-    # tau > 2.8/ln 64 = 0.673 us. Kept, the code stays at 96 and above: every later trial
+    # Bit 5's trial steps REXT from 0.64 to 0.96 V at cycle 33; its strobe comes 16 cycles
+    # (3.2 us) later, where a single pole tau leaves 0.96 - 0.32 e^(-3.2/tau). That is
+    # below 0.955 V (the bit wrongly kept) when e^(-3.2/tau) > 0.005/0.32, i.e.
+    # tau > 3.2/ln 64 = 0.769 us. Kept, the code stays at 96 and above: every later trial
     # (112 .. 97) reads above 0.955 V and is dropped, so the search ends at 96.
+    # REXT starts from 0 V at code 64 in cycle 0, and that step is still in the strobe
+    # (cycle 49, 9.8 us after it): 0.64 e^(-9.8/tau), 2 uV at 0.8 us.
+    t_settle = SAR["StrobePhase"] * 0.2
+    t_strobe5 = (SAR["WaitCycles"] + SAR["cycles_per_bit"] + SAR["StrobePhase"]) * 0.2
     fast = om.trimmed(ideal(0.955, tau_pin=0.6), SAR)
-    slow = om.trimmed(ideal(0.955, tau_pin=0.75), SAR)
+    slow = om.trimmed(ideal(0.955, tau_pin=0.8), SAR)
     assert fast.code == 95
     assert slow.code == 96
     b, trial, v, trip, cmp = slow.trace[1]
     assert (b, trial, cmp) == (5, 96, 0)
-    assert v == pytest.approx(0.96 - 0.32 * math.exp(-2.8 / 0.75), abs=1e-6)
+    assert (t_settle, t_strobe5) == (pytest.approx(3.2), pytest.approx(9.8))
+    assert v == pytest.approx(0.96 - 0.32 * math.exp(-t_settle / 0.8)
+                              - 0.64 * math.exp(-t_strobe5 / 0.8), abs=1e-7)
     assert fast.trace[1][4] == 1
     # the same with the slow pole in the line and a fast pin: the pair is slower still
-    assert om.trimmed(ideal(0.955, tau_pin=0.1, tau_line=0.75), SAR).code == 96
+    assert om.trimmed(ideal(0.955, tau_pin=0.1, tau_line=0.8), SAR).code == 96
 
 
 def test_strobe_residue_of_the_largest_step_by_hand():
     # REXT's pole alone (0.51 us): bit 5's trial is the search's largest step, 32 LSB
-    # (0.64 to 0.96 V); 2.8 us later it lacks 32 e^(-2.8/0.51) = 0.132 LSB (the
-    # architecture's residue budget, 32 LSB x e^-5.5 <= 0.15 LSB)
+    # (0.64 to 0.96 V); at its strobe, 16 cycles (3.2 us) later, it lacks
+    # 32 e^(-3.2/0.51) = 0.060 LSB (the residue budget is 0.15 LSB), and the start from
+    # 0 V at code 64, 9.8 us before, 64 e^(-9.8/0.51) = 3e-7 LSB more
+    t_settle = SAR["StrobePhase"] * 0.2
+    t_strobe5 = (SAR["WaitCycles"] + SAR["cycles_per_bit"] + SAR["StrobePhase"]) * 0.2
+    assert (t_settle, t_strobe5) == (pytest.approx(3.2), pytest.approx(9.8))
     r = om.trimmed(ideal(0.6537, tau_pin=0.51), SAR)
     b, trial, v, trip, cmp = r.trace[1]
     assert (b, trial) == (5, 96)
-    assert (0.96 - v) / LSB_V == pytest.approx(32 * math.exp(-2.8 / 0.51), rel=1e-6)
+    assert (0.96 - v) / LSB_V == pytest.approx(32 * math.exp(-t_settle / 0.51)
+                                               + 64 * math.exp(-t_strobe5 / 0.51), rel=1e-6)
     assert (0.96 - v) / LSB_V < 0.15
     # no other strobe lacks more than its own step's share
     for b, trial, v, trip, cmp in r.trace:
-        assert abs(v - trial * LSB_V) <= 32 * LSB_V * math.exp(-2.8 / 0.51) * 1.0001
+        assert abs(v - trial * LSB_V) <= 32 * LSB_V * math.exp(-t_settle / 0.51) * 1.0001
 
 
 # ---- gain, draws, fit ----------------------------------------------------------------------
@@ -345,7 +356,9 @@ def test_yield_writes_its_record(tmp_path):
                        "--out", str(out), "--png", str(png)])
     text = out.read_text()
     assert text.startswith("# opabias trim-yield record")
-    assert "Generated by `model/yield.py`" in text and "tests/cases/model/run" in text
+    assert "Generated by `model/yield.py`" in text
+    # the run is named by its commit and report time, never by a folder of this machine
+    assert re.search(r"run of commit [0-9a-f]{7,}", text) and "tests/cases/model/run" not in text
     for c in yield_script.CORNERS:
         assert "| %s | " % c in text
     assert png.stat().st_size > 1000

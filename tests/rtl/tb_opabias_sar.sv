@@ -4,9 +4,11 @@
 // LSB), evaluated like the real StrongARM and SR latch, 30 ns into the strobe, and held
 // through precharge. Each run releases the reset at a different clock phase and checks,
 // in every cycle, the code, cmp_clk, done, half and range against the calibration
-// sequence of the architecture (cmp_clk in cycle 14 of each bit, decision taken in
-// cycle 15, DONE from cycle 144, i.e. 144 cycles after E1, the first rising edge after
-// the release), then 200 more cycles with cmp toggling, in which nothing may move.
+// sequence of the architecture (code 64 through the wait, cycles 0 to 15; cmp_clk in
+// cycle 14 of each bit, decision taken in cycle 15, DONE from cycle 128, i.e. 128 cycles
+// after E1, the first rising edge after the release), then 200 more cycles with cmp
+// toggling, in which nothing may move. The cycle counts are tests/rtl/sar_dut.svh's
+// (SarWait, SarBitCycles, SarStrobe, SarDecide, SarDone).
 //
 // Runs: every target T = k + 0.25, k + 0.5, k + 0.75 (k = 0 .. 127) and edge targets;
 // a comparator stuck high and stuck low (codes 0 and 127 with RANGE); a comparator that
@@ -23,7 +25,6 @@ module tb_opabias_sar;
 
   localparam int Period = 200;       // ns, 5 MHz
   localparam int HoldCycles = 200;   // after DONE
-  localparam int LastCycle = 144 + HoldCycles;
 
   typedef enum int {LATCH, HIGH, LOW, WINDOW} cmp_mode_t;
 
@@ -32,6 +33,8 @@ module tb_opabias_sar;
   logic       cmp = 1'b0;
 
   `include "sar_dut.svh"
+
+  localparam int LastCycle = SarDone + HoldCycles;
 
   always #(Period / 2) clk = ~clk;   // rising edges at 100 + k x 200 ns
 
@@ -51,13 +54,14 @@ module tb_opabias_sar;
     if (!toggling && cmp_clk && (mode == LATCH)) cmp = decide_at(code, half);
   end
 
-  // WINDOW: right from 20 ns into cycle 15 of a bit to 20 ns into the next cycle,
-  // inverted at all other times: only a decision taken at the edge that ends cycle 15
-  // can be right.
+  // WINDOW: right from 20 ns into cycle 15 (SarDecide) of a bit to 20 ns into the next
+  // cycle, inverted at all other times: only a decision taken at the edge that ends
+  // cycle 15 can be right.
   always @(posedge clk) begin
     #20;
     if (!toggling && mode == WINDOW) begin
-      if (cyc >= 32 && cyc < 144 && ((cyc - 32) % 16) == 15) cmp = decide_at(code, half);
+      if (cyc >= SarWait && cyc < SarDone && ((cyc - SarWait) % SarBitCycles) == SarDecide)
+        cmp = decide_at(code, half);
       else cmp = !decide_at(code, half);
     end
   end
@@ -127,13 +131,13 @@ module tb_opabias_sar;
 
   // Expected outputs in cycle c (c = -1: before E1, reset values).
   function automatic logic [6:0] exp_code(input int c);
-    if (c < 32) return 7'd64;
-    if (c >= 144) return exp_final;
-    return exp_trial[6 - (c - 32) / 16];
+    if (c < SarWait) return 7'd64;
+    if (c >= SarDone) return exp_final;
+    return exp_trial[6 - (c - SarWait) / SarBitCycles];
   endfunction
 
   function automatic logic exp_strobe(input int c);
-    return (c >= 32) && (c < 144) && (((c - 32) % 16) == 14);
+    return (c >= SarWait) && (c < SarDone) && (((c - SarWait) % SarBitCycles) == SarStrobe);
   endfunction
 
   // ---- one run -----------------------------------------------------------------------
@@ -178,7 +182,8 @@ module tb_opabias_sar;
     for (int c = 0; c <= last; c++) begin
       @(posedge clk);
       cyc = c;
-      if (c == 145) toggling = 1'b1;   // DONE stands from cycle 144: toggle from 145
+      if (c == SarDone + 1) toggling = 1'b1;   // DONE stands from cycle SarDone: toggle
+                                               // from the cycle after
       for (int s = 0; s < 3; s++) begin
         // look at 5 ns, 100 ns and 190 ns into each cycle
         #((s == 0) ? 5 : (s == 1) ? 95 : 90);
@@ -201,21 +206,21 @@ module tb_opabias_sar;
           ok_strobe = 0;
           d_strobe = $sformatf("cycle %0d: cmp_clk %b, expected %b", c, cmp_clk, exp_strobe(c));
         end
-        if (ok_done && done !== (c >= 144)) begin
+        if (ok_done && done !== (c >= SarDone)) begin
           ok_done = 0;
-          d_done = $sformatf("cycle %0d: done %b, expected %b", c, done, c >= 144);
+          d_done = $sformatf("cycle %0d: done %b, expected %b", c, done, c >= SarDone);
         end
-        if (ok_half && half !== (c >= 144)) begin
+        if (ok_half && half !== (c >= SarDone)) begin
           ok_half = 0;
-          d_half = $sformatf("cycle %0d: half %b, expected %b", c, half, c >= 144);
+          d_half = $sformatf("cycle %0d: half %b, expected %b", c, half, c >= SarDone);
         end
-        if (ok_range && range !== ((c >= 144) && (exp_final == 7'd0 || exp_final == 7'd127)))
-        begin
+        if (ok_range
+            && range !== ((c >= SarDone) && (exp_final == 7'd0 || exp_final == 7'd127))) begin
           ok_range = 0;
           d_range = $sformatf("cycle %0d: range %b with final code %0d", c, range, exp_final);
         end
-        if (c == 144 && s == 0) held_code = code;
-        if (c > 144 && ok_hold && (code !== held_code || done !== 1'b1 || half !== 1'b1
+        if (c == SarDone && s == 0) held_code = code;
+        if (c > SarDone && ok_hold && (code !== held_code || done !== 1'b1 || half !== 1'b1
                                     || cmp_clk !== 1'b0)) begin
           ok_hold = 0;
           d_hold = $sformatf("cycle %0d after DONE: code %0d (held %0d) done %b half %b cmp_clk %b",
@@ -236,7 +241,7 @@ module tb_opabias_sar;
     end
     check(ok_code, "code sequence", d_code);
     check(ok_strobe, "strobe timing (cycle 14 of each bit)", d_strobe);
-    check(ok_done, "done at cycle 144", d_done);
+    check(ok_done, $sformatf("done at cycle %0d", SarDone), d_done);
     check(ok_half, "half with done", d_half);
     check(ok_range, "range", d_range);
     check(ok_hold, "code held after done (cmp toggling)", d_hold);
@@ -284,9 +289,12 @@ module tb_opabias_sar;
     foreach (edge_t[i]) run(edge_t[i], WINDOW, next_phase(), -1);
     for (int k = 0; k < 128; k += 9) run(k + 0.5, WINDOW, next_phase(), -1);
     // resets in the wait, in the search, in a strobe, at the last decision, after DONE;
-    // each followed by a whole run that must be clean
+    // each followed by a whole run that must be clean. Cycles: the first and a middle one
+    // of the wait; bit 6's settling, strobe and decision; bit 3's decision; bit 0's
+    // decision (the last); 56 cycles after DONE.
     mid_t = '{45.3, 100.75, 3.25};
-    mid_c = '{0, 20, 40, 46, 47, 95, 143, 200};
+    mid_c = '{0, SarWait / 2, SarWait + 8, SarWait + SarStrobe, SarWait + SarDecide,
+              SarWait + 3 * SarBitCycles + SarDecide, SarDone - 1, SarDone + 56};
     foreach (mid_t[i])
       foreach (mid_c[j]) begin
         run(mid_t[i], LATCH, next_phase(), mid_c[j]);

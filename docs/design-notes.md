@@ -299,11 +299,14 @@ for the rows named.
   -139 mV at ff_hot, and MN1's cascode XMNC1 at about -10 mV at both (op bench on the
   schematic core, build/signoff/benches.op; the same within 0.2 mV on the extracted
   core). The REXT mirror's XPD keeps only 41 to 42 mV over Vdsat at the same two corners,
-  also under 50 mV; it is not part of the attempts below. Cause (reference): VBPC sits an I x R drop under VBP;
-  the branch current follows I0 (1.37x at the hot corners) and res_high_po rises with
-  temperature, so the drop grows to about 0.47 V when hot (estimated from the branch's
-  current and the resistor's corner, not read off a run), where the lvt cascodes' Vsg
-  is smallest and VBP at 1.62 V leaves the sink little room. Attempts (design runs of the
+  also under 50 mV; it is not part of the attempts below. Cause (reference, corrected at
+  the review of the finished specification, F2): VBPC sits an I x R drop under VBP, and
+  that drop is PTAT and nothing else: the VBPC branch carries 6 x 8/127 of I0 = n Ut ln8 /
+  R1 through RB, so the drop is about 0.378 n Ut ln8 (RB/R1), 0.31 V at -40 C and 0.47 V
+  at 85 C, whatever the resistors' corner (RB and R1 are both res_high_po, so their ratio
+  holds). The lvt cascodes' Vsg falls as the die heats, so a PTAT drop cannot fit under it
+  at both ends. (The note first gave the cause as res_high_po rising with temperature:
+  that is not the mechanism, since R1 rises with RB.) Attempts (design runs of the
   op bench on the schematic core, RB's length, all five corners):
   1. RB 70 kOhm: ff_hot -26 mV (XMC2), ss_hot -146 mV (XMB3).
   2. RB 50 kOhm: ss_hot -76 mV (XMB3), ff_hot -12 mV (XMNC1), ss_cold 43 mV (the DAC's
@@ -313,8 +316,8 @@ for the rows named.
   A smaller drop moves the failure to the mirror units at the cold corners, and XMNC1
   misses at ff_hot whatever the drop. The fix needs a VBPC that follows the cascodes'
   Vsg rather than a PTAT drop, and a lower VNC when hot; that is a change of the
-  reference's bias and of the drawn core, not made in this issue. RB stays at 100 kOhm;
-  the row op_margin stays unmet on signoff/pending with the final run's figure.
+  reference's bias and of the drawn core, made with the reference's redesign (next part,
+  "The reference redesigned").
 
 ## Spread bench
 
@@ -471,3 +474,72 @@ build/signoff/trim2.all` (30 samples, extracted core) and from the op bench's ru
   core area's "where" into words: signoff runs a bench with no_corners once under each
   corner's name, and names a layout figure's place in words. Fix: the tables script
   marks a no_corners bench's rows as such and prints any other place as it stands.
+
+## The reference redesigned (review of the finished specification: F2, F4, D6)
+
+Figures are design runs of one bench (`signoff sim ... --schematic` unless "extracted" is
+said) at the time, on the circuit as it then stood; the final figures are the run named
+in the README's results.
+
+- **A cascode bias that tracks Vsg: the first cut's diode-side cascodes left saturation at
+  ff_hot (-115 mV, XMDC; -104 mV, XMC2).** VBPC came from a wide-swing stack (a unit
+  cascode on MLB, a long device in its linear region), and the DAC's diode and the
+  reference's P2 were low-voltage cascode diodes (the line at the cascode's drain). Cause:
+  at ff_hot a unit's Vsg is only 0.68 V, and it had to hold the stack (0.44 V: the triode
+  half A plus the drain-side half's Vdsat plus 50 mV) and the cascode's Vdsat (0.21 V at
+  w=0.42 l=2) plus 50 mV: no window. Wider cascodes (w=0.84 l=1, Vdsat 0.13 V) opened one
+  40 mV wide, too narrow for MLB's drop over the corners. Fix: each diode at its own
+  drain (the line at the unit's drain, no cascode in the diode), so no cascode has to fit
+  under a Vsg; the stacks' depth is then bounded only by the DAC's output side.
+- **The split lines (the reference's own VBPR, the DAC's VBP from a diode fed by MN3)
+  first started in a relaxation oscillation at ff_cold (ITRIM 0.9 to 35 uA every 3 to
+  4 us).** Cause: VNC and VNC2, the NMOS cascodes' gates, came from copies on the DAC's
+  line, and MN3 fed that line from the reference: a second loop through the cascodes'
+  gates, which collapsed whenever the DAC's line rose (its copies starved VNC2, MNC2B
+  choked, VBPR rose). Fix: VNC and VNC2 from copies on VBPR, so the reference holds its
+  own cascodes' bias.
+- **After the start-up released SU the reference fell back towards zero current and
+  started again 3 us later (ss_cold, t90 5.7 us).** Cause: VNC was a copy of MNC1 over a
+  resistor (I x RV, PTAT, chosen so MN1's drain would track its weak-inversion Vdsat);
+  at a few % of I0 that level collapsed, the pair's drains went into triode and the loop's
+  restoring current near zero was a few nA. Fix: VNC from a strongly inverted lvt diode
+  (w=0.84 l=2), which holds MN1's drain at 115 to 180 mV down to low currents, and MNC2
+  eight times MNC1's width, so MN2's drain sits n Ut ln8 higher, over NS. t90 0.1 to
+  0.5 us, t_settle 2.6 to 2.8 us (1 us ramp, five corners).
+- **The DAC's output at code 64 moved 0.15 to 0.27 % from 1.62 to 1.98 V (dac bench; the
+  row dac_drift bounds it at 0.1 %).** Cause, found by reading each device's gds/Id and
+  the nodes' movement: the reference's P1 (a single L=4 device at the units' density)
+  sat at the edge of saturation, so MC1's Vsg, which moves with its own drain (NA, fixed
+  against VSS) as VDD rises, moved P1's current 0.04 %; the DAC's stacks had only 90 mV
+  over their Vdsat; and the pair's drains at l=0.25 change the pair's current 2 % a mV.
+  Fix: P1 and P2 at W/L 13.35, L=8 (260 mV or more into saturation), the stacks deeper
+  (MLB w=0.42 l=4.5: 170 mV or more over the drain-side device's Vdsat), the NMOS
+  cascodes at l=1. dac_drift 0.047 to 0.073 % over the five corners.
+- **The whole-top operating points no longer converged (gmin and source stepping failed,
+  the transient fallback took over) with MC1 as w=5 l=4 m=20.** Cause not pinned down:
+  each change alone converged, the combination did not; Newton started from no level for
+  the reference's own line. Fix: MC1 at l=2, and the benches steer VBPR (now a port of the
+  core, which the analog top takes to the buffer's bias) with a nodeset as they do VBP and
+  VBPC; every operating point then needs at most true gmin stepping, as before.
+- **strobe_residue: 0.142 to 0.157 LSB at the 32-LSB step with the VDD settled.** Cause:
+  the pin's own pole (100 kOhm x 5.1 pF, 0.51 us) over the 14 cycles (2.8 us) before the
+  strobe: 32 e^-5.5 = 0.13 LSB, the architecture's budget at its edge, plus the chain's
+  delay. Fix: the strobe in cycle 15, the decision at its end (the comparator decides
+  within 70 ns; its latch holds to the edge): 15 cycles, 0.095 to 0.108 LSB.
+- **strobe_residue under the 100 us ramp: 0.06 to 0.2 LSB more than with the supply
+  settled (tt, ff_cold).** Cause: a rising supply makes every line that follows VDD lag by
+  C x dVDD/dt / gm and injects the p+ drain junctions of PMOS devices in VDD's well into
+  nodes held against VSS, so the trimmed current runs 0.04 to 0.1 % high while VDD rises
+  (read off a transient against the static sweep at the same VDD; core alone at tt, 18
+  mV/us: ITRIM +0.043 %). Taking the junctions out one by one: MC1's drain on NA 0.015 %,
+  the DAC's cascode drains on ITRIM 0.017 %, MV1C's on VNC, the wide NMOS cascodes' drains
+  under VBPR and VBP. Fix: MNC2B and MNC3B narrow (w=2 l=1), MC1 w=0.42 l=2, the DAC's
+  cascodes, MV1C and MCB w=0.84 l=1, drawn with shared diffusions: ITRIM +0.014 % at tt.
+- **strobe_residue at ff_hot, 100 us ramp, strobe 1: -0.18 LSB.** Cause: at code 64 the
+  hot corners ask 1.55 V of REXT, and with VDD still at 1.76 V the REXT mirror's output
+  pair is at the edge of its compliance: REXT follows VDD with a slope of 0.48 and lags it
+  by 2 mV. Not a settling of the reference: see the strobe residue's entry in
+  signoff/pending for what remains.
+- **The buffer's bias moved to VBPR.** Its unit stacks (48 units, 8 pF) on the DAC's line
+  would have set that line's speed; on the reference's line, as copies of the reference's
+  device (w=3.36 l=8), they follow I0 as before.

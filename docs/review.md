@@ -77,3 +77,18 @@ commit 3d85686 (report of 2026-12-25 23:00 UTC) unless named otherwise.
 | tests/faults/sinks_vcn_diode.patch | the VCN generator's XVB diode-connected on its own drain instead of biased from VCN | row column_compliance, at every corner (signoff's faults check) |
 | tests/faults/opabias_core_mu5_via.patch | the drawn core: DAC bit 5's units lose the via onto their middle track | LVS of `signoff run signoff/opabias_core.toml` |
 | tests/faults/analog_cmp_swap.patch | the analog top wires the comparator's inputs the wrong way round (REXT on VREF's input, VREF on INP) | row model_code, at every corner (signoff's faults check; at tt on a patched copy the transistors ended at code 127 against the model's 45) |
+
+## Review of the finished specification
+
+Findings F1 to F6 (the design review, "Review of the finished specification"), each with
+the test or run that covers it. Figures from the run named in the README's results
+unless marked "(design run)".
+
+| id | finding | fix | test or run | state |
+|---|---|---|---|---|
+| F1 | the trim holds only at the temperature it was made at | the modes that hold it while the die heats (tracking in frame blanking, recalibration) are the next issue's; this issue gives the core the power-down input those modes need (row startup_time_pd, pd_supply_current) | the drift bench prints the held-code drift (drift_cold, drift_hot, drift_tc); the tracking bench is the next issue's | open: a later issue (modes) |
+| F2 | devices of the reference out of saturation at the hot corners; VBPC a PTAT drop under VBP | VBPC from a wide-swing stack (a cascode at the DAC cascodes' density on MLB, a device in its linear region), the diodes at their own drains, VNC from a strongly inverted diode, MNC2 eight times MNC1's width; the REXT mirror's self-bias resistor longer (XPD 62 mV over Vdsat at ss_hot) | row op_margin (op bench, extracted core, five corners); `make spread` runs the op bench at the 40 corners and writes each corner's least margin into docs/spread-record.md | see the README's results for op_margin; the spread record lists the corners under 50 mV (the REXT mirror's cascode XPCD at 85 C with resistors high, a column-side device) |
+| F3 | the columns depend on their local ground | later issue (column side) | none in this issue | open: a later issue |
+| F4 | the power-up contract has no margin at either end | late end: a 16-cycle wait (was 32) and the 17-cycle bits leave DONE at t0 + 39.53 us for a release at t0 + 10.9 us just after a clock edge with the clock 5 % slow; early end: characterised (release at VDD 1.1, 1.2, 1.3, 1.45 V on the 100 us ramp, five corners, design runs: the codes of a release at t0 down to 1.2 V), the window opened to VDD 1.3 V | rows trimmed_current_late_release and calibration_time_late_release at 4.75 MHz; rows trimmed_current_early_release, calibration_time_early_release and final_error_early_release at a release at VDD 1.3 V on the 100 us ramp, five corners | see the README's results |
+| F5 | the kick rows cannot fail; VCN has no row | later issue (column side) | none in this issue | open: a later issue |
+| F6 | the yield record's columns and the supply sensitivity after trim were not measured | the yield record draws each column's own error (sigma from the trim bench's per-column figures) and reports the fraction within +-1, +-2 and +-4 %; a supply bench | `make yield` (docs/yield-record.md); rows supply_sensitivity_rext and supply_sensitivity_columns (supply bench, five corners) | see the README's results and the yield record |
