@@ -1,9 +1,9 @@
 opabias ac bench: loop gain of the unity-gain buffer with the line load
 * The buffer drives the sinks' VBN line (2 pF in 8 RC segments and 9 sink gates), columns at
 * 1.0 V, REXT 100 kOhm, as in use. Its bias comes from an opabias_ref instance at the run's
-* corner (VBP carries the untrimmed I0: about 0.7x at ss_cold, 1.35x at ss_hot and ff_hot);
-* the master gets the trimmed current, an ideal 10 uA. The DAC's gates on VBP are left out:
-* VBP is a bias node outside the loop.
+* corner (the reference's own line VBPR, as in the analog top, carries the untrimmed I0:
+* about 0.7x at ss_cold, 1.35x at ss_hot and ff_hot); the master gets the trimmed current,
+* an ideal 10 uA. The DAC is left out: its gates are on the reference's other line, VBP.
 * Loop gain by Middlebrook's double injection, so the break loads neither side: Vi sits in
 * the feedback wire between OUT (driver side, with the line) and INN (load side, the input
 * gate), DC 0 V, so the loop is closed at DC. Run 1 injects a voltage (Vi), run 2 a current

@@ -11,10 +11,11 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 * comes a whole cycle after the release, the worst phase for the calibration time (design
 * review R4). The run ends at t0 + 40 us, or 33 us after the release when that is later,
 * so a late release still shows DONE and settles.
-* Time step: at most 5 ns ... 20 ns, except from 10 ns before each strobe's rising edge
-* for 260 ns, where a bench source's breakpoints every 0.2 ns hold it there: the latch's
-* decision is resolved only at 0.2 ns (design notes, comparator; design review R5). The
-* run checks that every strobe's first 200 ns were simulated at 0.2 ns or less.
+* Time step: at most 5 ns ... 20 ns, except from 10 ns before each strobe's clock edge for
+* 125.6 ns, where a bench source's breakpoints every 0.2 ns hold it there: the latch's
+* decision (37 to 68 ns after CLK rises) is resolved only at 0.2 ns (design notes,
+* comparator; design review R5). The run checks that the first 100 ns after every strobe's
+* rising edge were simulated at 0.2 ns or less.
 *
 * Figures (every one from this run). Every measure starts from a sentinel and every
 * operating point's REXT is read into one, so a measure that does not fire or an
@@ -26,7 +27,8 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 *               current is not modelled by d_cosim)
 *   code        final code; range: 1 when RANGE is high at the end
 *   idac_ua     DAC output (ITRIM) from the drop across the master's strap resistor
-*   kick_mv     worst dip of REXT within 400 ns of a strobe's rising edge (D3)
+*   kick_mv     worst dip of REXT from a strobe's rising edge to 190 ns after it, before the
+*               code that decision sets reaches the DAC (D3)
 *   icol0_ua .. icol7_ua  each column's current (columns at 1.0 V), mean over the last 2 us
 *   icol_worst_pct  the column farthest from 10 uA: its error in %, signed (R1)
 *   final_err_lsb   REXT at the end (HALF on) against the comparator's trip point, in the
@@ -34,11 +36,14 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 *               operating points at the final VDD): within [-1/2, +1/2) when every decision
 *               was right (D4, R5). The trip point is found in the same run, after the
 *               calibration: the code held at the final code, the REXT pin moved by a
-*               source at the resistor's far end, one 200 ns strobe a trial from the
-*               operating point (0.2 ns steps from 10 ns before the strobe for 260 ns,
-*               checked), a bisection of the pin's level from 990 to 1010 mV down to
-*               0.04 mV (both ends checked first); the trip point is the pin at the
-*               strobe's rising edge, midway between the last 0 and the last 1.
+*               source at the resistor's far end; each trial one short transient from the
+*               operating point at 0.2 ns steps (checked), one 200 ns strobe from 20 ns,
+*               the latch's LA and LB apart by VDD/2 and OUT read at 215 ns, at the
+*               strobe's end, where the SAR takes OUT as CLK falls; a bisection of the
+*               pin's level from 998 to 1002 mV down to 0.03 mV (both ends checked first;
+*               every trip point of the five corners' runs lay within 0.02 mV of VREF);
+*               the trip point is the pin at the strobe's rising edge, midway between
+*               the last 0 and the last 1.
 *   settle_lsb  worst REXT residue at a strobe against its settled value, in LSB (D6):
 *               REXT at each strobe's rising edge against the operating point of the
 *               same circuit at that strobe's code (HALF off) and VDD, taken after the
@@ -47,7 +52,7 @@ cal: the whole circuit calibrating itself at power-up, SAR in d_cosim
 .include cal_top.sp
 
 .save v(vdd) v(rext) v(rst_n) v(cmp_clk) v(done) v(range) v(half) i(vdd)
-+ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.itrim) v(xdut.vbnm) v(cmp_out)
++ v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(xdut.itrim) v(xdut.vbnm) v(cmp_out) v(xdut.xcmp.la) v(xdut.xcmp.lb)
 + i(vc0) i(vc1) i(vc2) i(vc3) i(vc4) i(vc5) i(vc6) i(vc7)
 .tran 5n {tstop} 0 20n
 
@@ -66,8 +71,8 @@ let k = 1
 let vset = 0
 let nofire = 1e30
 let icol = vector(8)
-let lo = 0.990
-let hi = 1.010
+let lo = 0.998
+let hi = 1.002
 let lev = 0
 let vs = 0
 let vlo = 0
@@ -78,6 +83,8 @@ let vout = 0
 let vfin = 0
 let va = 0
 let vb = 0
+let vla = 0
+let vlb = 0
 let cl = 0
 let v64 = 0
 let cfin = 0
@@ -188,7 +195,7 @@ while k <= 7
   let vdts = nofire
   let cts = nofire
   meas tran ts when v(cmp_clk)=$&vh rise=$&k
-  let tk4 = ts + 400n
+  let tk4 = ts + 190n
   meas tran v0 find v(rext) at=$&ts
   meas tran vmin min v(rext) from=$&ts to=$&tk4
   meas tran vdts find v(vdd) at=$&ts
@@ -200,8 +207,8 @@ while k <= 7
   if v0 - vmin > kick
     let kick = v0 - vmin
   end
-  * the time step over the strobe's first 200 ns
-  let win = (time ge ts) and (time le ts + 200n)
+  * the time step over the strobe's first 100 ns
+  let win = (time ge ts) and (time le ts + 100n)
   let dtk = vecmax(win[1,n-1] * (time[1,n-1] - time[0,n-2]))
   if dtk > 0.21n
     echo cal: the time step reached $&dtk s at strobe $&k (0.2 ns expected)
@@ -319,7 +326,7 @@ if v64 >= nofire
   quit 1
 end
 let k = 0
-while k < 11
+while k < 9
   if k = 0
     let lev = lo
   else
@@ -331,17 +338,27 @@ while k < 11
   end
   let vs = lev - v64
   alter vsrc dc = $&vs
-  tran 1n 0.52u 0 5n
+  * to 216.3 ns: not a whole number of 0.2 ns steps after the strobe's edge (runs that
+  * ended on one stopped at their last point with ngspice's "timestep too small")
+  tran 0.1n 0.2163u 0 0.2n
   let vin = nofire
   let vout = nofire
-  meas tran vin find v(rext) at=200n
-  meas tran vout find v(cmp_out) at=500n
-  if vin >= nofire | vout >= nofire
+  let vla = nofire
+  let vlb = nofire
+  meas tran vin find v(rext) at=20n
+  meas tran vla find v(xdut.xcmp.la) at=215n
+  meas tran vlb find v(xdut.xcmp.lb) at=215n
+  meas tran vout find v(cmp_out) at=215n
+  if vin >= nofire | vout >= nofire | vla >= nofire | vlb >= nofire
     echo cal: a measure of trip trial $&k did not fire
     quit 1
   end
+  if abs(vla - vlb) < 0.5 * vfin
+    echo cal: trip trial $&k at $&lev V did not decide within the strobe
+    quit 1
+  end
   let nt = length(time)
-  let win = (time ge 200n) and (time le 400n)
+  let win = (time ge 20n) and (time le 215n)
   let dtk = vecmax(win[1,nt-1] * (time[1,nt-1] - time[0,nt-2]))
   if dtk > 0.21n
     echo cal: the time step reached $&dtk s in trip trial $&k (0.2 ns expected)

@@ -4,9 +4,9 @@
 * 100 kOhm with 5 pF, VREF an ideal 1.0 V, the clock at {fclk} (5 MHz), the columns at 1.0 V;
 * VDD ramps from 0 to {vdd} in {tramp}; RST_N released at t0 + {trel}, or, with {vrel} > 0,
 * early, when the rising VDD reaches {vrel}; with {phase} = 1 just after a clock edge;
-* breakpoints every 0.2 ns around each strobe. The code reaches the top from the SAR, or,
-* with Vforce at 1, from a forced code (the cal bench's operating points after the
-* transient).
+* breakpoints every 0.2 ns around each of the SAR's strobes. The code reaches the top from the
+* SAR, or, with Vforce at 1, from a forced code (the cal bench's operating points and trip
+* trials after the transient).
 .include ../blocks/opabias_analog.sp
 .include sar_dcosim.sp
 .include codebits.sp
@@ -42,17 +42,17 @@ Brst rst_n 0 v = v(vdd) * v(rel)
 Vck ck1 0 PULSE(0 1 {tck1} 1n 1n {tcp/2 - 1n} {tcp})
 Bclk clk 0 v = v(vdd) * v(ck1)
 
-* breakpoints every 0.2 ns from 10 ns before each strobe (cycle 16 of bit k, E1 + (wait + 16
-* + 17 k) clock periods) for 260 ns: 325 pulses of 0.8 ns, each with four corners
-Vw0 w0 0 PULSE(0 1 {e1 + (wait + 16)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw1 w1 0 PULSE(0 1 {e1 + (wait + 33)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw2 w2 0 PULSE(0 1 {e1 + (wait + 50)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw3 w3 0 PULSE(0 1 {e1 + (wait + 67)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw4 w4 0 PULSE(0 1 {e1 + (wait + 84)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw5 w5 0 PULSE(0 1 {e1 + (wait + 101)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-Vw6 w6 0 PULSE(0 1 {e1 + (wait + 118)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 325)
-* and from 190 ns for 260 ns: the trip point's one-strobe trials (strobe at 200 ns)
-Vw7 w7 0 PULSE(0 1 190n 0.2n 0.2n 0.2n 0.8n 325)
+* breakpoints every 0.2 ns from 10 ns before each strobe's clock edge (cycle 16 of bit k,
+* E1 + (wait + 16 + 17 k) clock periods) for 125.6 ns: 157 pulses of 0.8 ns, each with four
+* corners. CMP_CLK rises about 3 ns after the edge and the latch decides within 37 to 68 ns
+* of it (design notes, comparator), so the window holds the decision's first 100 ns
+Vw0 w0 0 PULSE(0 1 {e1 + (wait + 16)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
+Vw1 w1 0 PULSE(0 1 {e1 + (wait + 33)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
+Vw2 w2 0 PULSE(0 1 {e1 + (wait + 50)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
+Vw3 w3 0 PULSE(0 1 {e1 + (wait + 67)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
+Vw4 w4 0 PULSE(0 1 {e1 + (wait + 84)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
+Vw5 w5 0 PULSE(0 1 {e1 + (wait + 101)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
+Vw6 w6 0 PULSE(0 1 {e1 + (wait + 118)*tcp - 10n} 0.2n 0.2n 0.2n 0.8n 157)
 
 * pin and reference; the resistor's far end is a source at 0 V but for the trip point
 Rext rext rsrc {rext}
@@ -87,8 +87,9 @@ Ba4 a4 0 v = v(force) > 0.5 ? v(f4) : v(d4)
 Ba5 a5 0 v = v(force) > 0.5 ? v(f5) : v(d5)
 Ba6 a6 0 v = v(force) > 0.5 ? v(f6) : v(d6)
 Bah ahalf 0 v = v(force) > 0.5 ? v(fhalf) : v(half)
-* the strobe: from the SAR, or, for the trip point, one 200 ns strobe at 200 ns
-Vfck fck 0 PULSE(0 1 200n 1n 1n 199n 10u)
+* the strobe: from the SAR, or, for the trip point, one 200 ns strobe from 20 ns (the trials
+* step at 0.2 ns throughout)
+Vfck fck 0 PULSE(0 1 20n 1n 1n 199n 10u)
 Bck ack 0 v = v(force) > 0.5 ? v(vdd) * v(fck) : v(cmp_clk)
 * the comparator's SR latch starts at OUT = 0 (its operating point with both inputs high is
 * metastable)

@@ -1,10 +1,11 @@
 opabias kick bench: every column drain steps 0.5 -> 1.5 V in 1 ns and back
 * Buffer and sinks with the buffer biased by the real reference: an opabias_ref instance at
-* the run's corner drives VBP, so the buffer runs on the untrimmed I0 as in the chip (about
-* 0.7x at ss_cold, 1.35x at ss_hot and ff_hot). The master gets the trimmed current, an
-* ideal 10 uA. REXT 100 kOhm. The DAC's gates on VBP are left out: the kick moves VBP by
-* about 2 nV, and with an opabias_dac instance at code 64 on VBP every figure came out the
-* same to the last printed digit (tt and ss_cold).
+* the run's corner drives the buffer's bias from its own line VBPR, as the analog top does,
+* so the buffer runs on the untrimmed I0 as in the chip (about 0.7x at ss_cold, 1.35x at
+* ss_hot and ff_hot). The master gets the trimmed current, an ideal 10 uA. REXT 100 kOhm.
+* The DAC is left out: its gates are on the reference's other line, VBP (with the DAC and
+* the buffer on one line, an opabias_dac instance at code 64 changed no figure in its last
+* printed digit at tt and ss_cold).
 * All eight columns step together: up at 1 us, down at 2 us, 1 ns edges; each level is
 * held 1 us. Settled value of a node: its value 1 ns before the next edge (or the end).
 * Figures:

@@ -1,15 +1,15 @@
 opabias sinks bench: buffer and sinks on the real reference, ideal 10 uA ITRIM, REXT 100 kOhm
-* The buffer's bias comes from an opabias_ref instance at the run's corner (its VBP carries
-* the untrimmed I0: about 0.7x at ss_cold, 1.35x at ss_hot and ff_hot); the master gets the
-* trimmed current, an ideal 10 uA. Columns at 1.0 V; REXT 100 kOhm, so 1.0 V on REXT.
-* The DAC's gates on VBP are left out: they carry no DC current, and every figure but
-* ramp_offset_uv is DC (the ramp moves VBP with VDD; the gates' Cgs to VDD moves with it).
+* The buffer's bias comes from an opabias_ref instance at the run's corner (its own line
+* VBPR, as in the analog top, carries the untrimmed I0: about 0.7x at ss_cold, 1.35x at
+* ss_hot and ff_hot); the master gets the trimmed current, an ideal 10 uA. Columns at
+* 1.0 V; REXT 100 kOhm, so 1.0 V on REXT. The DAC is left out: its gates are on the
+* reference's other line, VBP, and carry no DC current.
 * Figures:
 *   irext_ua, icol_ua (COL0), vbn_v, vcn_v, vrext_v
 *   ratio_err_pct   (I(REXT)/ITRIM - 1) x 100 (inside the trim loop: trimmed out)
 *   col_rext_err_pct (I(COL0)/I(REXT) - 1) x 100: the systematic part of what the trim
 *                   loop cannot see (replica to column, REXT mirror), no mismatch
-*   i0_ua           the reference's untrimmed I0, read as 127/32 of the buffer's VBP copy
+*   i0_ua           the reference's untrimmed I0, read as 127/32 of the buffer's VBPR copy
 *   ibuf_ua         the buffer's whole supply current
 *   sink_vov_mv     COL0 sink's Vgs - Vth (D8: <= 200 mV at the hottest corner)
 *   casc_vdsat_mv   COL0 cascode's Vdsat (D8: <= 150 mV)

@@ -1,8 +1,9 @@
-opabias sizing bench: the buffer on its line and the reference's VBP, at one corner
+opabias sizing bench: the buffer on its line and the reference's VBPR, at one corner
 * One circuit for every figure of the sizing script, loaded once per corner; new sizes
 * arrive by alterparam and reset, and measure.sp runs the analyses. As in the ac and kick
-* benches: an opabias_ref instance at the corner drives VBP (the untrimmed I0), the master
-* gets the trimmed current (an ideal 10 uA), REXT 100 kOhm.
+* benches: an opabias_ref instance at the corner drives the buffer's bias from its own line
+* VBPR (the untrimmed I0), the master gets the trimmed current (an ideal 10 uA), REXT
+* 100 kOhm.
 * - op and ac: columns at 1.0 V (Vstep's DC value); the loop is closed at DC through Vi in
 *   the feedback wire; Vi and Ii inject for Middlebrook's double injection.
 * - tran: every column drain steps 0.5 -> 1.5 V at 0.1 us and back at 0.4 us, 1 ns edges

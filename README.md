@@ -13,6 +13,14 @@ mirror and each column is not. Each column's current after trim is measured (cal
 five corners, trim over 30 mismatch samples) and held within ±4 % of 10 uA by rows of its
 own.
 
+The reference has two gate lines: its own (VBPR, a small mirror whose loop settles in
+well under a microsecond; it also biases the buffer) and the DAC's (VBP, a diode of 254
+mirror units fed with twice its current, outside the loop), with a cascode bias that
+tracks the devices' own Vsg. It settles to 0.1 % about 3 us after the supply or its
+power-down input (PD) comes up, so the search makes its first decision 6.4 us after the
+release with the reference settled. The core's PD input (high = off, leakage only) is
+tied low in the analog top until the modes that drive it are added.
+
 ## Block diagram
 
 ```
@@ -33,6 +41,9 @@ own.
               └────────────────┘          └──▲────────▲──┘  └─────────────┘        │
                            VREF 1.0 V ─ RC ──┘INN     └INP ◄────────────────────────┘
 ```
+
+Not drawn above: the reference's own line VBPR biases the buffer, and the core's PD
+input (tied low in the analog top for now) powers the reference and the DAC down.
 
 ## Results
 
@@ -113,9 +124,9 @@ Two commands, from the project's root:
 
 CI (`.ci/run`) makes a Python virtual environment from `requirements.txt` and runs
 `make test`. Recorded targets, not part of the tests: `make size` (the buffer's sizing,
-docs/sizing-record.md), `make spread` (the untrimmed spread, docs/spread-record.md),
-`make yield` (the trim-yield record, docs/yield-record.md, from a signoff run),
-`make plots` and `make datasheet-tables` (the datasheet's plots and tables, from a signoff
+docs/sizing-record.md), `make spread` (the untrimmed spread and the op bench's least
+saturation margin at each of the 40 corners, docs/spread-record.md), `make yield` (the
+trim-yield record with the columns, docs/yield-record.md, from a signoff run), `make plots` and `make datasheet-tables` (the datasheet's plots and tables, from a signoff
 run), `make flow` and `make flow-png` (the SAR alone through OpenROAD,
 docs/opabias_sar.png), `make layout-png` (docs/opabias_core.png).
 
@@ -134,17 +145,23 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 | block | ports |
 |---|---|
 | `opabias_analog` | VDD VSS REXT VREF CMP_CLK D0..D6 HALF CMP_OUT COL0..COL7 |
+| `opabias_core` (drawn) | VDD VSS D0..D6 HALF ITRIM VBP VBPC PD VBPR |
 | `opabias_sar` | clk rst_n cmp → code[6:0] half cmp_clk done range |
 
 - REXT: 100 kOhm ±0.1% to VSS, with up to 5 pF of pin capacitance. VREF: 1.0 V.
-- CLK: 5 MHz. The search takes 144 cycles from the first clock edge after the release
-  (28.8 us); DONE then holds the code, HALF turns on, the comparator stops.
-- RST_N, from the chip's power-on reset: release it no earlier than VDD first reaching
-  1.62 V (t0) and no later than t0 + 10.9 us, at any phase of CLK. An earlier release
-  can search on a starved trim path; a later one can end past the 40 us of the
-  calibration row (released just after a clock edge, the search starts one cycle
-  later). The calibration rows are run at both ends of that window, the late end just
-  after a clock edge.
+- CLK: 5 MHz, up to 5 % slow (4.75 MHz). The search takes 135 cycles from the first clock
+  edge after the release (27.0 us at 5 MHz): a 16-cycle wait at code 64, then seven bits
+  of 17 cycles (16 to settle, the strobe in the 17th); DONE then holds the code, HALF
+  turns on, the comparator stops.
+- RST_N, from the chip's power-on reset: release it no earlier than VDD reaching 1.3 V on
+  its rising ramp and no later than t0 + 10.9 us (t0: VDD first at 1.62 V), at any phase
+  of CLK. The early end was characterised on the 100 us ramp at the five corners (design
+  runs: a release at 1.2 V still ended at the code of a release at t0; at 1.1 V two
+  corners ended one or two codes off); the late end, released just after a clock edge
+  with the clock 4.75 MHz, ends at t0 + 39.53 us. The calibration rows are run at t0, at
+  VDD 1.3 V (100 us ramp) and at the late end with the 4.75 MHz clock.
+- PD (opabias_core): 1.8 V CMOS, high = power-down (the reference, its start-up and the
+  DAC draw leakage only); on PD low the reference starts as from a supply ramp.
 - RANGE rises with DONE when the code ends at 0 or 127: the trim ran out of range (an
   open or shorted REXT ends there).
 
@@ -154,7 +171,7 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 |---|---|
 | `blocks/` | one SPICE subcircuit a block: `opabias_ref`, `opabias_dac`, `opabias_core`, `opabias_cmp`, `opabias_buf`, `opabias_sinks`, `opabias_analog` |
 | `rtl/` | `opabias_sar.sv`, its d_cosim wrapper, `rtl.mk` (Verilator library, RTL bench, lint) |
-| `benches/` | ngspice decks (cal with its circuit `cal_top.sp`, cmp, sinks, kick, ac, ref, dac, startup, spread, drift, sar_smoke, `sar_rule.sp` the SAR's rule on operating points), the command benches trim, op and model (`trim.py`, `op.py`, `model.py` with their decks `trim.sp`, `op.sp`, `model_path.sp`, `model_settle.sp`, `model_noise.sp`, `model_top.sp`, and `command_deck.py`, the part they share), `spread.py` and `benches.mk` (make spread) |
+| `benches/` | ngspice decks (cal with its circuit `cal_top.sp`, cmp, sinks, kick, ac, ref, dac, startup, spread, drift, supply, sar_smoke, `sar_rule.sp` the SAR's rule on operating points), the command benches trim, op and model (`trim.py`, `op.py`, `model.py` with their decks `trim.sp`, `op.sp`, `model_path.sp`, `model_settle.sp`, `model_noise.sp`, `model_top.sp`, and `command_deck.py`, the part they share), `spread.py` and `benches.mk` (make spread) |
 | `model/` | the error-and-noise model (`opabias_model.py`), the yield record's generator (`yield.py`), `model.mk` (make yield) |
 | `flow/` | the SAR through OpenROAD-flow-scripts: `config.mk`, `constraint.sdc`, the flow's Tcl hooks, `flow.sh`, the flow bench `flow_bench.py`, `flow.mk` (make flow) |
 | `sizing/` | the buffer's corner-pruning sizing script (`size_buf.py`, its reward and corner selector, its ngspice decks), `sizing.mk` (make size) |
@@ -166,6 +183,8 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
 ## Not built yet
 
 The comparator, buffer and sinks are not drawn (their rows are judged on their
-schematics). Not met: strobe_residue and op_margin, each after its recorded attempts (see
-`signoff/pending` and the design notes). A second trimmed output for the pixel source
-followers and recalibration on request are later work.
+schematics). Not met: strobe_residue at one corner and ramp, after its recorded attempts
+(see `signoff/pending` and the design notes). The modes (tracking the trim while the die
+heats, recalibration, a stored code, power-down of the whole IP), the column side's
+findings (local ground, kick rows) and a second trimmed output for the pixel source
+followers are later work.

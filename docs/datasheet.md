@@ -23,9 +23,13 @@ column differs from REXT only by sink and mirror mismatch.
 - Target: 10 uA into REXT (1.0 V / 100 kOhm), each column 10 uA.
 - Trim: 7 bits, 0.6 to 1.6 times the untrimmed current I0, a half-LSB unit (HALF) on after
   the search to centre the error.
-- Calibration: 144 clock cycles (28.8 us at 5 MHz) from the first clock edge after RST_N
-  rises; then DONE holds the code and the comparator stops.
+- Calibration: 135 clock cycles (27.0 us at 5 MHz) from the first clock edge after RST_N
+  rises; then DONE holds the code and the comparator stops. The clock may be up to 5 %
+  slow.
 - Supply: one 1.62 to 1.98 V supply (VDD, VSS); -40 to 85 C.
+- Power-down: the drawn core (reference, start-up, DAC) has a PD input (high = off, its
+  supply current then leakage only); the analog top ties it low until the modes that
+  drive it are added.
 
 ## Block diagram
 
@@ -48,6 +52,9 @@ column differs from REXT only by sink and mirror mismatch.
                            VREF 1.0 V ─ RC ──┘INN     └INP ◄────────────────────────┘
 ```
 
+Not drawn above: the reference's own line VBPR biases the buffer, and the core's PD
+input (tied low in the analog top for now) powers the reference and the DAC down.
+
 ## Pins
 
 | pin | dir | what |
@@ -56,16 +63,21 @@ column differs from REXT only by sink and mirror mismatch.
 | REXT | analog out | to an external 100 kOhm ±0.1 % to VSS; up to 5 pF of pin capacitance. The trimmed current flows out of it |
 | VREF | analog in | 1.0 V from the chip's reference (a high-impedance input: it reaches the comparator through 100 kOhm and 5 pF inside the block) |
 | COL0..COL7 | analog | column sink drains: 10 uA each, down to the compliance voltage in the table below |
-| CLK | in | 5 MHz, 1.8 V CMOS |
+| CLK | in | 5 MHz (4.75 to 5 MHz), 1.8 V CMOS |
 | RST_N | in | active low, from the chip's power-on reset; see the window below |
-| DONE | out | high when the code is held (from cycle 144 after the release) |
+| DONE | out | high when the code is held (from cycle 135 after the release) |
 | RANGE | out | high with DONE when the code ended at 0 or 127: the trim ran out of range (an open or shorted REXT ends there) |
 
-RST_N window: release it no earlier than VDD first reaching 1.62 V (t0) and no later than
-t0 + 10.9 us, at any phase of CLK. An earlier release can search on a starved trim path; a
-later one can end past 40 us after t0. Both ends are simulated: the specification's rows
-release at t0, the project's late-release rows at t0 + 10.9 us just after a clock edge
-(the worst phase), for both supply ramps at the five corners.
+RST_N window: release it no earlier than VDD reaching 1.3 V on its rising ramp and no later
+than t0 + 10.9 us (t0: VDD first at 1.62 V), at any phase of CLK, with the clock at 4.75 to
+5 MHz. The early end was characterised on the 100 us ramp at the five corners (design
+runs): released where VDD was at 1.2 V the search still ended at the code of a release at
+t0; at 1.1 V two corners ended one or two codes off, so the window opens at 1.3 V. At the
+late end, released just after a clock edge (the SAR's first edge then comes a cycle later)
+with the clock 5 % slow, DONE comes at t0 + 10.9 + 136 x 0.2105 = 39.53 us, inside the
+40 us row. Simulated: the specification's rows release at t0, the project's rows at VDD
+1.3 V (100 us ramp) and at t0 + 10.9 us just after a clock edge with a 4.75 MHz clock
+(both ramps), at the five corners.
 
 REXT and VREF: the trimmed current is VREF / REXT, so its accuracy includes REXT's
 tolerance (±0.1 %, in the yield record) and VREF's (taken as exact here). The
@@ -190,8 +202,8 @@ to the current into REXT; its functions are these equations.
   that response at the time since the change.
 - Comparator: it reads 1 when REXT > VREF + offset + that decision's input-referred noise.
 - SAR (its cycle counts read from `rtl/opabias_sar.sv`): code 64 from the release through
-  the 32-cycle wait; bits 6 to 0, 16 cycles each, the trial bit set at cycle 0, the strobe
-  at cycle 14, the bit kept when the comparator reads 0; then HALF on, DONE, and RANGE if
+  the 16-cycle wait; bits 6 to 0, 17 cycles each, the trial bit set at cycle 0, the strobe
+  at cycle 16, the bit kept when the comparator reads 0; then HALF on, DONE, and RANGE if
   the code is 0 or 127.
 - Error: the final current into REXT with HALF on against VREF / 100 kOhm.
 
@@ -212,13 +224,13 @@ kick on REXT (no block bench gives a parameter for them); the model is compared 
 
 ## Calibration sequence
 
-RST_N rises at t0 (or up to 10.9 us later). From the first clock edge after the release
-(E1) the SAR holds code 64 through a 32-cycle wait (6.4 us, for the reference to settle to
-0.1 %), then decides bits 6 to 0, 16 cycles (3.2 us) each: the trial bit is set in cycle 0,
-REXT settles for 14 cycles (2.8 us, about 5.5 of the pin's time constants), the comparator
-strobes in cycle 14 and its answer is taken at the end of cycle 15. DONE rises 144 cycles
-after E1 (28.8 us), HALF turns on and the code is held; the comparator is not clocked
-again. The calibration_time rows above give the measured time from t0 (both ramps, both
+RST_N rises between VDD at 1.3 V and t0 + 10.9 us. From the first clock edge after the
+release (E1) the SAR holds code 64 through a 16-cycle wait (3.2 us; the reference settles
+to 0.1 % within 3.3 us of the supply or PD, row reference_settling), then decides bits 6 to
+0, 17 cycles (3.4 us) each: the trial bit is set in cycle 0, REXT settles for 16 cycles
+(3.2 us, about 6.2 of the pin's time constants), the comparator strobes in cycle 16 and its
+answer is taken at the end of that cycle. DONE rises 135 cycles after E1 (27.0 us), HALF
+turns on and the code is held; the comparator is not clocked again. The calibration_time rows above give the measured time from t0 (both ramps, both
 ends of the RST_N window); the plot below is the cal bench at tt with the 1 us ramp
 (the clean-clone CI run of commit 3d85686 (report of 2026-12-25 23:00 UTC)).
 

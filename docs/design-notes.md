@@ -122,6 +122,25 @@ figures of each failure itself are from the design runs that showed it.
 - **cmp: figures lost after a later transient.** Vectors made with `let` after a `tran`
   belong to that run's plot and vanish at the next one. Fix: the comparator bench makes
   its state before any analysis (as the trim bench does).
+- **The whole `signoff run` took 67.5 minutes (spec 55 minutes, faults 12), against the
+  architecture's 40 for all of CI.** 26 cal runs of 8.4 to 16.9 minutes each with eight
+  at once (295 CPU-minutes of 425). Cause, read off one tt run timed line by line (292 s
+  alone): each 0.2 ns breakpoint makes ngspice cut its next step to a tenth of the gap, so
+  a 260 ns window costs about 5000 steps; the seven strobe windows were most of the
+  transient's 113 s, and the eleven trip trials (each an operating point and a 0.52 us
+  transient at 0.2 ns from 190 ns) took 155 s. Fix: windows of 125.6 ns from 10 ns before
+  the strobe's clock edge (the latch decides 37 to 68 ns after CLK rises; the check covers
+  the first 100 ns), trials as in the trim bench (strobe at 20 ns, 0.2 ns steps
+  throughout) read at the strobe's end, where the SAR takes OUT, and the bisection over
+  998 to 1002 mV (every trip point of that run lay within 0.02 mV of VREF): 123 s for the
+  same figures at tt (code, current, t_cal, settle and trip point equal; design runs of
+  the run folder's deck). The late-release rows keep the 1 us ramp alone (the supply has
+  settled by t0 + 10.9 us on either ramp; in the 67.5-minute run the 100 us ramp read
+  the 1 us ramp's current and time at each corner, 9.978 to 10.016 uA and 39.53 us).
+- **cal's kick_mv read the next trial's step, not the kick.** Its window ran 400 ns from
+  the strobe, and the decision's code reaches the DAC 200 ns after it, so REXT's move to
+  the next trial (tens of mV) was taken as the dip. Fix: the window ends 190 ns after the
+  strobe's rising edge.
 
 ## Layout of the core
 
@@ -158,6 +177,20 @@ extracted wiring capacitors added, run through the startup bench at tt.
   columns: 19 fF; VNC and VNC2 between VSS shield tracks and beside blank columns: VNC
   couples 127 fF to VSS, 27 fF to VBP, under 5 fF to P1 and P2. t90 0.40 us at tt (design
   run).
+
+The core redrawn for the redesigned reference (its own mirror MP1:MP2, the DAC's bias
+diode of 254 units, the wide-swing cascode bias, the power-down devices); design runs of
+`signoff run signoff/opabias_core.toml` and `signoff extract` while it was drawn:
+
+- **MC1 (127 fingers of w=0.42 l=2) would not split into equal strips (127 is prime).**
+  Fix: 32 fingers across 4 strips, the bottom strip a finger short; the schematic keeps
+  m=127 with the drain area and perimeter as drawn.
+- **t_settle at tt (1 us ramp) rose with the first drawing: P1, the reference's inner
+  node (MP1's drain, MC1's source), carried 290 fF of wiring, and the loop rang after
+  start-up.** Fix: the cascodes grouped by net, MP2's drains tied to the gate bar inside
+  the array, P1's tracks with a blank slot beside them and its trunk beside blank columns;
+  the core's run then read t_settle 2.82 to 2.97 us (1 us ramp) and 2.99 to 3.30 us (PD),
+  SIGNOFF PASS.
 
 ## Buffer sizing script (sizing/size_buf.py)
 
