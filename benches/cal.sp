@@ -338,9 +338,9 @@ while k < 9
   end
   let vs = lev - v64
   alter vsrc dc = $&vs
-  * to 216.3 ns: not a whole number of 0.2 ns steps after the strobe's edge (runs that
-  * ended on one stopped at their last point with ngspice's "timestep too small")
-  tran 0.1n 0.2163u 0 0.2n
+  * on to 310 ns: runs that ended at 216 or 220 ns stopped at their last point with
+  * ngspice's "timestep too small" (design notes, benches)
+  tran 0.1n 0.31u 0 0.2n
   let vin = nofire
   let vout = nofire
   let vla = nofire

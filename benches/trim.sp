@@ -21,8 +21,8 @@ trim: the trim of one mismatch sample, the whole analog top in one run
 * - The comparator's trip point, INP through the pin (REXT 100 kOhm with 5 pF, its far
 *   end on Vsrc): code 51, the REXT pin moved to each trial level by Vsrc; each trial is
 *   one short transient from the operating point, one 200 ns strobe from 20 ns, LA and LB
-*   apart by VDD/2 at 215 ns (decided within the strobe), OUT read at 300 ns (80 ns after
-*   CLK falls, as the SAR reads it); 9 halvings of 1.0 V -12 mV .. +12 mV (0.05 mV). The
+*   apart by VDD/2 at 215 ns (decided within the strobe) and OUT read there, at the
+*   strobe's end, where the SAR takes OUT as CLK falls; 9 halvings of 1.0 V -12 mV .. +12 mV (0.05 mV). The
 *   trip point is the mean of REXT at the strobe's rising edge of the last trials on
 *   either side. Time step at most 0.2 ns (the latch's regeneration).
 * - The SAR's rule (rtl/opabias_sar.sv: MSB first from code 64, a bit kept when REXT is
@@ -236,6 +236,8 @@ while k < 9
   let lev = 0.5 * (lo + hi)
   let vs = lev - v51
   alter vsrc dc = $&vs
+  * on to 310 ns: runs that ended at 216 or 220 ns stopped at their last point with
+  * ngspice's "timestep too small" (design notes, benches)
   tran 0.1n 0.31u 0 0.2n
   let vin = nofire
   let vout = nofire
@@ -244,7 +246,7 @@ while k < 9
   meas tran vin find v(rext) at=20n
   meas tran vla find v(xdut.xcmp.la) at=215n
   meas tran vlb find v(xdut.xcmp.lb) at=215n
-  meas tran vout find v(cmpout) at=300n
+  meas tran vout find v(cmpout) at=215n
   if vin >= nofire | vout >= nofire | vla >= nofire | vlb >= nofire
     echo trim: a measure of trial $&k did not fire
     let bad = 1

@@ -87,13 +87,16 @@ XRS RX VBN_1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=5 m=2 mult=2 ad=2.9 as=2.9 p
 * (PB) and the cascodes' (PA) are poles in the path from a code step to REXT, and the
 * residue of the 32 LSB step at strobe 2 (budget 0.15 LSB) rose to 0.17 LSB at W=192
 * (design runs of cal, 1 us ramp).
-* The cascodes XPCD/XPCO (W=48 L=1) take their gate from the bottom of RP (about 20 kOhm at
-* tt, l=18): XPD has Vsg + I x RP - Vsg(XPCD) and XPCD has Vsg(XPCD) - I x RP. The
+* The cascodes XPCD/XPCO (W=48 L=1) take their gate from the bottom of RP (l=21, was 18):
+* XPD has Vsg + I x RP - Vsg(XPCD) and XPCD has Vsg(XPCD) - I x RP. The
 * output side's drain (REXT, 1.0 V once trimmed) sits 0.3 to 0.5 V under the diode side's
 * (PB): with L=0.5 cascodes and XPD at the edge of saturation that drain difference made
 * REXT's copy 0.97 % above the replica at ff_hot (R1); L=1 and the larger RP bring it to
-* 0.56 % (col_rext_err_pct, sinks bench, five corners). XPD keeps only 41 to 42 mV over
-* Vdsat at ss_hot and ff_hot (op bench), under the 50 mV of D2 (signoff/pending).
+* 0.56 % (col_rext_err_pct, sinks bench, five corners). RP at l=21 gives XPD 62 mV or more
+* over Vdsat at the five corners (op bench; at l=18 it kept 41 to 42 mV at ss_hot and
+* ff_hot). Over the 40 corners XPCD then falls under 50 mV at 85 C with fs and ff, least
+* -24.65 mV at fs, 1.98 V, resistors high (make spread): one resistor's drop cannot hold
+* both devices at every corner (signoff/pending).
 * Compliance: at code 64 the hot corners put 1.5 V on REXT; with VDD at 1.80 V (the first
 * strobe of the 100 us ramp at ff_hot) that leaves the output cascode in its linear region,
 * so REXT's current follows VDD there (design notes, strobe residue under a ramp).

@@ -3,7 +3,7 @@
 * corner's ngspice after each alterparam and reset, and reads back only the lines that
 * start with "@m " (one figure: name and value) and the closing "@done".
 * Figures (a measure that does not fire leaves 1e30, which the script rejects):
-*   i0_ua         the reference's untrimmed I0 (its 127-unit output device)
+*   i0_ua         the reference's untrimmed I0 (half the current of the DAC's 254-unit bias diode)
 *   ibuf_ua       the buffer's supply current at the operating point
 *   offset_mv     VBN - VBNM at the operating point (the systematic offset)
 *   margin_mv     least |vds| - |vdsat| over the buffer's saturated devices (the diodes
@@ -31,7 +31,8 @@ let sz_vchi = 1e30
 let sz_vclo = 1e30
 let sz_oend = 1e30
 op
-let sz_i0 = @m.xref.xmp2a.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+* I0: the DAC's bias diode MD holds 254 units at twice I0 (the DAC's 127 units at I0)
+let sz_i0 = @m.xref.xmda.msky130_fd_pr__pfet_01v8_lvt[id]*1e6/2
 let sz_ib = i(vib)*1e6
 let sz_off = (v(vbn) - v(vbnm))*1e3
 echo "@m i0_ua $&sz_i0"

@@ -70,6 +70,17 @@ def test_a_run_is_its_commit_and_its_reports_time(project):
     assert str(run) not in st.name + st.how and "build" not in st.name + st.how
 
 
+def test_an_input_named_through_a_parent_folder_is_its_plain_path(project):
+    top, run = project
+    write_report(run, {"signoff/../benches/cal.sp": sha("* cal bench\n"),
+                       "signoff.toml": sha("name = 'x'\n")})
+    st = dt.run_stamp(run)
+    assert "the 2 inputs of the run that git tracks" in st.how
+    write_report(run, {"signoff/../benches/cal.sp": sha("* other\n")})
+    with pytest.raises(dt.RunUnnamed, match=r"benches/cal\.sp differ"):
+        dt.run_stamp(run)
+
+
 def test_the_run_line_names_no_folder(project):
     top, run = project
     line = dt.run_line(run)

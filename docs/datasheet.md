@@ -72,12 +72,14 @@ RST_N window: release it no earlier than VDD reaching 1.3 V on its rising ramp a
 than t0 + 10.9 us (t0: VDD first at 1.62 V), at any phase of CLK, with the clock at 4.75 to
 5 MHz. The early end was characterised on the 100 us ramp at the five corners (design
 runs): released where VDD was at 1.2 V the search still ended at the code of a release at
-t0; at 1.1 V two corners ended one or two codes off, so the window opens at 1.3 V. At the
-late end, released just after a clock edge (the SAR's first edge then comes a cycle later)
-with the clock 5 % slow, DONE comes at t0 + 10.9 + 136 x 0.2105 = 39.53 us, inside the
-40 us row. Simulated: the specification's rows release at t0, the project's rows at VDD
+t0; at 1.1 V two corners ended one or two codes off, so the window opens at 1.3 V, and
+the early-release rows hold the calibration there (the table below; at ff_cold the final
+error reads +0.62 LSB against the +-0.65 LSB bound, its least margin). At the late end,
+released just after a clock edge (the SAR's first edge then comes a cycle later) with the
+clock 5 % slow, DONE comes at t0 + 10.9 + 136 x 0.2105 = 39.53 us, inside the 40 us row.
+Simulated: the specification's rows release at t0 (both ramps), the project's rows at VDD
 1.3 V (100 us ramp) and at t0 + 10.9 us just after a clock edge with a 4.75 MHz clock
-(both ramps), at the five corners.
+(1 us ramp: the supply has settled by then on either ramp), at the five corners.
 
 REXT and VREF: the trimmed current is VREF / REXT, so its accuracy includes REXT's
 tolerance (±0.1 %, in the yield record) and VREF's (taken as exact here). The
@@ -95,7 +97,8 @@ The five corners are the specification's signoff corners: tt (1.80 V, 27 C), ss_
 (1.98 V, -40 C, high), ff_hot (1.98 V, 85 C, low). The reference core is simulated from its
 extracted layout (capacitance only); the comparator, buffer and sinks from their
 schematics. Rows on the cal bench run both supply ramps (1 us and 100 us) where the row
-says so.
+says so. The drawn core's own rows (`signoff run signoff/opabias_core.toml`: start-up,
+settling, power-down) are listed with the project's rows.
 
 ### The specification's rows
 
@@ -145,21 +148,31 @@ says so.
 | core_area (area of the drawn core (opabias_core: reference, start-up, cascode bias and trim DAC)) | none (printed only) | 6.688e+04 | 6.688e+04 | 6.688e+04 | um2 | the bounding box of opabias_core |  |  |
 <!-- table:project end -->
 
-Two project rows are not met (`signoff/pending`, with their best figures): the REXT
-residue at a strobe under the 100 us ramp (strobe_residue, budget 0.15 LSB) and the
-saturation margin of the reference's cascodes at the hot corners (op_margin, 50 mV).
-Neither moves the trimmed current outside its rows in any simulated case; the design
-notes hold the causes and the attempts.
+### The drawn core's rows
+
+<!-- table:core begin -->
+<!-- table:core end -->
+
+One project row is not met (`signoff/pending`, with its best figure): the REXT residue
+at the first strobe under the 100 us ramp at ff_hot (strobe_residue, budget 0.15 LSB),
+where the REXT mirror's output is at the edge of its compliance while VDD still rises.
+It does not move the trimmed current outside its rows in any simulated case; the design
+notes hold the cause and the attempts. Outside the signoff corners, `make spread` finds
+the REXT mirror's cascode XPCD under 50 mV at 6 of the 40 corners (also on the pending
+list).
 
 ## Untrimmed spread before trim
 
 Before trim the current into REXT is the reference's I0 through the path, at the code
 where the DAC gives I0 (code 51). Over the specification's 40 corners (20 PVT corners, each
 with resistors and capacitors both low and both high; `make spread`, `docs/spread-record.md`,
-run of 2026-12-25 17:04 UTC, schematic netlists): I0 7.35 to 14.33 uA, 0.701 to 1.367 of its
-10.48 uA at tt, lowest at ff, 1.62 V, -40 C with resistors high and highest at ss, 1.98 V,
-85 C with them low; the current into REXT at that code 7.35 to 14.29 uA; the code the trim
-then ends at 12 to 97 of 0..127 (at least 8 codes from either end, design review D1). At
+run of commit d4e6cb9, schematic netlists): I0 7.16 to 14.14 uA, 0.695 to 1.373 of its
+10.30 uA at tt, lowest at sf, 1.62 V, -40 C with resistors high and highest at fs, 1.98 V,
+85 C with them low; the current into REXT at that code 7.14 to 14.13 uA; the code the trim
+then ends at 13 to 101 of 0..127 (at least 8 codes from either end, design review D1). At
+1.62 V, 85 C with the resistors low the path from ITRIM into REXT runs 3.2 to 4.7 % under
+I0: the pin then sits near 1.35 V and the REXT mirror's output pair has about 0.27 V; the
+trim takes it out, as it does every other factor of the path. At
 the five signoff corners the spread bench gives the figures in the plot below
 (the clean-clone CI run of commit 3d85686 (report of 2026-12-25 23:00 UTC)), against the trimmed current of the cal bench at both ramps.
 
@@ -215,9 +228,9 @@ own bench with the pin, its noise from a `.noise` run (the sampled noise on its 
 gates), and compares the noiseless model with the whole circuit's own calibration (SAR in
 d_cosim) at that corner: the rows model_current and model_code above, and the project row
 model_current_at_code (the model's current at the transistors' own code, which neither
-search forces). In the same run the model's current lies within 0.015 to
-0.042 % of the transistors' at the five corners and its code equals theirs at each (codes
-45, 94, 12, 96, 13 at tt, ss_cold, ss_hot, ff_cold, ff_hot). Not in the model: the
+search forces). In the same run the model's current lies within @@MODEL@@ % of the transistors' at the
+five corners and its code equals theirs at each (codes @@CODES@@ at tt, ss_cold, ss_hot,
+ff_cold, ff_hot). Not in the model: the
 reference's own settling after t0, the supply ramp during the search and the comparator's
 kick on REXT (no block bench gives a parameter for them); the model is compared at the
 1 us ramp, where they are small.
@@ -238,11 +251,13 @@ ends of the RST_N window); the plot below is the cal bench at tt with the 1 us r
 
 ## Supply current
 
-After calibration, at tt, columns excluded: 229.8 uA from VDD for the analog top (the cal
+After calibration, at tt, columns excluded: @@IDD@@ uA from VDD for the analog top (the cal
 bench, supply_current above; the comparator draws nothing once DONE has stopped its clock)
-plus 3.5 uA for the logic (logic_supply_current above: the routed SAR at typical, 1.8 V,
-5 MHz, from the flow's power report; the clock keeps running into its 19 flops and clock
-tree after DONE, the data are still), 233.3 uA in all against the row's 400 uA. The
+plus @@ILOGIC@@ uA for the logic (logic_supply_current above: the routed SAR at typical, 1.8 V,
+5 MHz, from the flow's power report; the clock keeps running into its flops and clock
+tree after DONE, the data are still), @@ISUM@@ uA in all against the row's 400 uA. With PD
+high the drawn core (reference, start-up, DAC) draws @@IPD@@ uA at tt (pd_supply_current, the
+core's table above); the rest of the IP takes PD in a later issue. The
 columns' own current (8 x 10 uA) comes from their drains, not from VDD.
 
 ## Drift of the trimmed current with temperature
@@ -250,10 +265,8 @@ columns' own current (8 x 10 uA) comes from their drains, not from VDD.
 The trim is made once, at power-up; the trimmed current then follows the reference's
 T/R. The drift bench (`benches/drift.sp`, at tt) trims at 27 C by the SAR's rule on the whole
 top's operating points, turns HALF on, and sweeps the temperature from -40 to 85 C with the
-code held (the clean-clone CI run of commit 3d85686 (report of 2026-12-25 23:00 UTC)): 10.025 uA at 27 C (code 45), 8.128 uA at -40 C
-(-18.9 %) and 11.520 uA at 85 C (+14.9 %), a mean coefficient of 2706 ppm/C (0.27 %/C,
-table below; every column follows REXT). A die that warms after calibration
-leaves the ±4 % window after about 14 C; recalibration on request (a new RST_N pulse) is the
+code held (@@RUN@@): @@DRIFT@@ (table below; every column follows REXT). A die that warms after
+calibration leaves the ±4 % window after about @@DT@@ C; recalibration on request (a new RST_N pulse) is the
 remedy, and a later version may add it as a port.
 
 <!-- table:drift begin -->
@@ -287,9 +300,9 @@ in the table above. Plots at tt
 
 ## Layout and area
 
-The reference core (reference, start-up, cascode bias and the trim DAC's common-centroid
-unit array) is drawn: 167.84 x 398.48 um, 66,881 um2 (its layout's bounding box; row
-core_area of the run named above; `signoff run signoff/opabias_core.toml` in the same CI
+The reference core (reference, its own mirror and the DAC's bias diode, start-up,
+power-down, cascode bias and the trim DAC's common-centroid unit array) is drawn: 169.46 x
+469.68 um, 79,592 um2 (its layout's bounding box; row core_area of the run named above; `signoff run signoff/opabias_core.toml` in the same CI
 run: Magic DRC, the kit's KLayout deck and netgen LVS clean, SIGNOFF PASS). The SAR is
 routed with sky130_fd_sc_hd by OpenROAD-flow-scripts (`make flow`): 1,125 um2 of cells at
 46 % utilisation of its 49.7 x 49.0 um core area, in a 60 x 60 um die (the flow bench's log 6_report.log in the same run),

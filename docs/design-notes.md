@@ -137,6 +137,12 @@ figures of each failure itself are from the design runs that showed it.
   the run folder's deck). The late-release rows keep the 1 us ramp alone (the supply has
   settled by t0 + 10.9 us on either ramp; in the 67.5-minute run the 100 us ramp read
   the 1 us ramp's current and time at each corner, 9.978 to 10.016 uA and 39.53 us).
+- **Trip trials cut to end at the strobe's end stopped at their last point.** Ended at
+  220 ns (on CLK's falling edge) or 216.3 ns, 7 of the trim bench's 30 samples and the
+  cal runs at tt failed with ngspice's "Timestep too small ... timestep = 2.5e-22" at the
+  final time, though every measure had fired (design runs). Cause not found in ngspice's
+  stepping. Fix: the trials run on to 310 ns as before (the form every earlier trim and
+  cal run passed with); OUT is read at 215 ns, at the strobe's end, where the SAR takes it.
 - **cal's kick_mv read the next trial's step, not the kick.** Its window ran 400 ns from
   the strobe, and the decision's code reaches the DAC 200 ns after it, so REXT's move to
   the next trial (tens of mV) was taken as the dip. Fix: the window ends 190 ns after the
@@ -226,6 +232,15 @@ with its sizes (out build/signoff/sizing.BENCH_CORNER), unless marked.
   0.62 to 0.73 mV, inside the 2 mV band, so t_settle_ns reads 0 even at 15 deg of phase
   margin (design run); VCN is not driven by the buffer (21.6 to 30.7 ns whatever the
   sizing). Both stay as metrics; phase and gain margin carry the loop's stability.
+- **The rerun after the buffer's bias moved to VBPR first stopped on a device name.**
+  measure.sp read I0 from the old reference's 127-unit device (xref.xmp2a), which the
+  redesign removed. Fix: I0 is half the current of the DAC's 254-unit bias diode MD.
+  The rerun then stopped in its all-corners search: at one corner ngspice printed
+  cursor-control bytes (ESC [A, ESC [C, as a line editor redraws a long line), which the
+  reader rejects, as it must an unparsed line. Not fixed: the cause (which command, and
+  why in pipe mode) was not found in a 3000-command pipe test that printed none; the
+  record stays the earlier run's (signoff/pending).
+
 ## Review of the first landing (R1 to R5)
 
 Figures of these notes: design runs as marked, and the run named in the README's results
