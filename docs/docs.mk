@@ -4,7 +4,8 @@
 #                          folders (SHEET_RUNS, default the last `signoff run`:
 #                          build/signoff/opabias); each plot names its run
 #   make datasheet-tables  the marked tables of docs/datasheet.md from SHEET_RUN's
-#                          spec/values.csv and report.json
+#                          spec/values.csv and report.json, the core's table from
+#                          CORE_RUN's (the run of signoff/opabias_core.toml)
 #   make datasheet-check   exits 1 when docs/datasheet.md's tables differ from SHEET_RUN's
 #
 # Every generator names a run by its commit and its report's time (UTC) only, never by
@@ -17,6 +18,7 @@
 DOCS_PYTHON ?= build/venv/bin/python
 SHEET_RUN   ?= build/signoff/opabias
 SHEET_RUNS  ?= $(SHEET_RUN)
+CORE_RUN    ?= build/signoff/opabias_core
 
 .PHONY: plots datasheet-tables datasheet-check
 
@@ -24,7 +26,7 @@ plots:
 	$(DOCS_PYTHON) docs/plots.py $(addprefix --run ,$(SHEET_RUNS))
 
 datasheet-tables:
-	$(DOCS_PYTHON) docs/datasheet_tables.py --run $(SHEET_RUN)
+	$(DOCS_PYTHON) docs/datasheet_tables.py --run $(SHEET_RUN) --core-run $(CORE_RUN)
 
 datasheet-check:
-	$(DOCS_PYTHON) docs/datasheet_tables.py --run $(SHEET_RUN) --check
+	$(DOCS_PYTHON) docs/datasheet_tables.py --run $(SHEET_RUN) --core-run $(CORE_RUN) --check
