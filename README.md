@@ -48,9 +48,10 @@ input (tied low in the analog top for now) powers the reference and the DAC down
 ## Results
 
 Figures from `signoff run signoff/opabias.toml` and `signoff run signoff/opabias_core.toml`
-in the clean-clone CI run (`.ci/run`) of commit @@COMMIT@@ (reports of @@TIME@@; verdicts
-SIGNOFF OPEN and SIGNOFF PASS: every item that fails is on `signoff/pending`; the whole CI
-run took @@MIN@@ minutes on 8 cores). The reference core (reference, start-up, cascode bias,
+in the clean-clone CI run (`.ci/run`) of commit aca5639 (reports of 2026-12-26 19:49 UTC
+and 19:02 UTC; verdicts SIGNOFF OPEN and SIGNOFF PASS: every item that fails is on
+`signoff/pending`; the whole CI run took 49.7 minutes on 8 cores, over the architecture's
+40, also on `signoff/pending`). The reference core (reference, start-up, cascode bias,
 power-down and trim DAC) is drawn (`layout/opabias_core.py`), passes Magic's DRC, the kit's
 KLayout deck and netgen LVS, and every bench that holds it simulates its extraction
 (capacitance only); the comparator, buffer and sinks are schematics (the sinks' VBN and
@@ -63,7 +64,7 @@ with its min, typical, max and margin, generated from the same run.
 
 | row | limit | result | where |
 |---|---|---|---|
-| trimmed_current (current into REXT after trim) | 9.6 to 10.4 uA | 9.979 to 10.016 uA (10.007 at tt) | five corners, both ramps, RST_N at t0 |
+| trimmed_current (current into REXT after trim) | 9.6 to 10.4 uA | 9.979 to 10.016 uA (10.007 at tt) | five corners, both ramps, RST_N at t0; each corner trimmed at its own temperature and supply (a held code drifts: see the drift row) |
 | trimmed_current_2pct (stretch) | 9.8 to 10.2 uA | met, as above | as above |
 | calibration_time | at most 40 us | 27.00 to 27.19 us | five corners, both ramps |
 | trimmed_current_late_release / calibration_time_late_release (project rows, F4) | 9.6 to 10.4 uA / at most 40 us | 9.978 to 10.016 uA / 39.53 us | RST_N at t0 + 10.9 us just after a clock edge, the clock 5 % slow (4.75 MHz), five corners, 1 us ramp |
@@ -97,7 +98,7 @@ with its min, typical, max and margin, generated from the same run.
 | flow rows (project rows: flow_drc, flow_unrouted, flow_setup_slack, flow_hold_slack) | 0, 0, at least 0 ns, at least 0 ns | 0 DRC violations, 0 unrouted nets, setup slack 96.66 ns (ss, 1.60 V, -40 C), hold slack 0.185 ns (ff, 1.95 V, -40 C) | the SAR routed by OpenROAD-flow-scripts on sky130_fd_sc_hd, 5 MHz, 5 % derate |
 | gate_level_failures, reset_unknown_rtl/_gl, reset_value_rtl/_gl (project rows) | 0 each | 0 each | the RTL bench on the routed netlist; every output known and at its reset value with RST_N low, at RTL and on the netlist |
 | logic_supply_current (printed) | | 4.68 uA | the routed SAR after DONE, 5 MHz, typical (with supply_current: 256.8 uA in all) |
-| yield record (`make yield`) | | @@YIELD@@ | `docs/yield-record.md`, from the same run |
+| yield record (`make yield`) | | REXT: 1000 of 1000 draws within ±1 % at each corner (sigma 0.20 to 0.34 %); columns: 8000 of 8000 within ±4 %, 97.7 to 98.5 % within ±2 % (sigma 0.82 to 0.88 %) | five corners, 1,000 draws of the model a corner, each with its eight columns; `docs/yield-record.md`, from the same run |
 | drift after trim (drift bench, printed) | | -19.7 % at -40 C, +15.5 % at 85 C (2816 ppm/C) | tt, trimmed at 27 C, code held |
 | core_area (printed) | | 79,592 um2 (169.46 x 469.68 um) | the drawn core's bounding box |
 
@@ -201,8 +202,9 @@ The comparator, buffer and sinks are not drawn (their rows are judged on their
 schematics). Not met: strobe_residue at one corner and ramp (ff_hot, 100 us ramp), after
 its recorded attempts; outside the signoff corners, the REXT mirror's cascode XPCD under
 50 mV at 6 of the 40 corners; the sizing record is of the bench before the buffer's bias
-moved to VBPR (see `signoff/pending` and the design notes). The modes (tracking the trim
-while the die heats, recalibration, a stored code, power-down of the whole IP from the
+moved to VBPR (see `signoff/pending` and the design notes); the CI run took 49.7 minutes
+against the architecture's 40 (on `signoff/pending`). The modes (tracking the trim while
+the die heats, recalibration, a stored code, power-down of the whole IP from the
 core's PD input), the column side's findings (local ground, kick rows, the REXT mirror's
 compliance and cascode bias) and a second trimmed output for the pixel source followers
 are later work.

@@ -60,13 +60,14 @@ marked "(design run)".
 ## The model, the flow and the datasheet (the last three parts of the specification)
 
 Each part, the test or run that covers it, and what that run gave: the clean-clone CI run of
-commit 3d85686 (report of 2026-12-25 23:00 UTC) unless named otherwise.
+commit aca5639 (report of 2026-12-26 19:49 UTC), the run named in the README's results,
+unless named otherwise.
 
 | part | built | test or run | result |
 |---|---|---|---|
-| error-and-noise model (requirement 5) | `model/opabias_model.py`: the DAC's base, groups and HALF, the path gain, the two settling poles, the comparator's offset and noise, the SAR's rule with its cycle counts read from the RTL | rows model_current and model_code, and the project row model_current_at_code (the model's current at the transistors' own code, which the loops do not force): the model bench (`benches/model.py`) takes every parameter from block simulations at the corner and compares with the whole circuit's own calibration in the same run; `tests/model` (47 pytest cases: known answers, the rule against the RTL in Icarus, bad input) in `make test` | covered: 0.015 to 0.042 %, 0 codes, and 0.015 to 0.042 % at the transistors' own codes, at the five corners; tests pass |
-| trim-yield record | `model/yield.py`, `make yield`: 1,000 seeded draws a corner with the trim bench's 30-sample sigmas and the `.noise` run's noise | `docs/yield-record.md` from the CI run above (generated, names the run and commit) | 1000 of 1000 within ±1 % at each corner; every draw outside ±2 % listed (none) |
-| SAR through OpenROAD (requirement 4) | `flow/`: sky130_fd_sc_hd, 5 MHz, CORNERS slow fast (typ for power), 5 % derate, hold margin 0.1 ns | flow bench: rows flow_drc, flow_unrouted, flow_setup_slack (slow), flow_hold_slack (fast); gate_level_failures (the RTL bench on the routed netlist with the kit's functional models); reset_unknown_rtl/_gl and reset_value_rtl/_gl (Icarus, from an unknown state) | covered: 0, 0, 96.11 ns, 0.243 ns, 0 failures, 0 unknown and 0 wrong outputs at RTL and on the netlist; logic supply current 3.52 uA printed |
+| error-and-noise model (requirement 5) | `model/opabias_model.py`: the DAC's base, groups and HALF, the path gain, the two settling poles, the comparator's offset and noise, the SAR's rule with its cycle counts read from the RTL | rows model_current and model_code, and the project row model_current_at_code (the model's current at the transistors' own code, which the loops do not force): the model bench (`benches/model.py`) takes every parameter from block simulations at the corner and compares with the whole circuit's own calibration in the same run; `tests/model` (91 pytest cases: known answers, the rule against the RTL in Icarus, bad input, the run's name) in `make test` | covered: 0.0014 to 0.023 %, 0 codes, and 0.0014 to 0.023 % at the transistors' own codes, at the five corners; tests pass |
+| trim-yield record | `model/yield.py`, `make yield`: 1,000 seeded draws a corner with the trim bench's 30-sample sigmas and the `.noise` run's noise | `docs/yield-record.md` from the CI run above (generated, names the run and commit) | 1000 of 1000 within ±1 % at each corner; the columns (F6) all within ±4 %; every draw outside ±2 % and every column outside ±4 % listed (none) |
+| SAR through OpenROAD (requirement 4) | `flow/`: sky130_fd_sc_hd, 5 MHz, CORNERS slow fast (typ for power), 5 % derate, hold margin 0.1 ns | flow bench: rows flow_drc, flow_unrouted, flow_setup_slack (slow), flow_hold_slack (fast); gate_level_failures (the RTL bench on the routed netlist with the kit's functional models); reset_unknown_rtl/_gl and reset_value_rtl/_gl (Icarus, from an unknown state) | covered: 0, 0, 96.66 ns, 0.185 ns, 0 failures, 0 unknown and 0 wrong outputs at RTL and on the netlist; logic supply current 4.68 uA printed |
 | datasheet (requirement 6) | `docs/datasheet.md`, its tables by `docs/datasheet_tables.py` from the run's `spec/values.csv`, its plots by `docs/plots.py` from the run's folders; drift bench (`benches/drift.sp`) | `make datasheet-tables`, `make plots`, `make yield` on the CI run above | written; every table and plot names that run. Not checked in CI (`make datasheet-check` is a recorded target) |
 
 ## Planted faults
@@ -91,5 +92,6 @@ unless marked "(design run)".
 | F3 | the columns depend on their local ground | later issue (column side) | none in this issue | open: a later issue |
 | F4 | the power-up contract has no margin at either end | late end: a 16-cycle wait (was 32) and the 17-cycle bits leave DONE at t0 + 39.53 us for a release at t0 + 10.9 us just after a clock edge with the clock 5 % slow; early end: characterised (release at VDD 1.1, 1.2, 1.3, 1.45 V on the 100 us ramp, five corners, design runs: the codes of a release at t0 down to 1.2 V), the window opened to VDD 1.3 V | rows trimmed_current_late_release and calibration_time_late_release at 4.75 MHz; rows trimmed_current_early_release, calibration_time_early_release and final_error_early_release at a release at VDD 1.3 V on the 100 us ramp, five corners | covered: late end 39.53 us at 4.75 MHz, trimmed current 9.978 to 10.016 uA; early end at VDD 1.3 V: trimmed current 9.992 to 10.035 uA, t_cal 7.40 to 10.97 us, final error -0.07 to +0.62 LSB (least margin at ff_cold) |
 | F5 | the kick rows cannot fail; VCN has no row | later issue (column side) | none in this issue | open: a later issue |
-| F6 | the yield record's columns and the supply sensitivity after trim were not measured | the yield record draws each column's own error (sigma from the trim bench's per-column figures) and reports the fraction within +-1, +-2 and +-4 %; a supply bench | `make yield` (docs/yield-record.md); rows supply_sensitivity_rext and supply_sensitivity_columns (supply bench, five corners) | covered: supply_sensitivity_rext 0.72 to 1.00 %/V, supply_sensitivity_columns 0.21 to 0.34 %/V at the five corners; the yield record's columns: @@YIELDCOLS@@ |
+| F6 | the yield record's columns and the supply sensitivity after trim were not measured | the yield record draws each column's own error (sigma from the trim bench's per-column figures) and reports the fraction within +-1, +-2 and +-4 %; a supply bench | `make yield` (docs/yield-record.md); rows supply_sensitivity_rext and supply_sensitivity_columns (supply bench, five corners) | covered: supply_sensitivity_rext 0.72 to 1.00 %/V, supply_sensitivity_columns 0.21 to 0.34 %/V at the five corners; the yield record's columns (8,000 a corner): all within ±4 %, 97.7 to 98.5 % within ±2 %, sigma 0.82 to 0.88 % at the five corners |
 | also | the benches with no corner ran at all five corners; the plots and the yield record named a folder of the machine | rtl, sar_smoke and flow rows at corners = ["tt"] with their reasons; every generator names a run by its commit and its report's time (`run_stamp` in docs/datasheet_tables.py, its inputs compared with that commit's files) | tests/model/test_run_name.py; the datasheet, plots and yield record of the run named in the README | covered |
+| F1, documents | the ±4 % read as holding while the die heats | the README's trimmed_current row and the datasheet's target name the trim's own temperature and supply; a held code leaves ±4 % after about 14 C (datasheet) | reading | covered |
