@@ -175,7 +175,9 @@ The IP's top is `opabias_analog` (analog) with `opabias_sar` (logic).
   runs: a release at 1.2 V still ended at the code of a release at t0; at 1.1 V two
   corners ended one or two codes off); the late end, released just after a clock edge
   with the clock 4.75 MHz, ends at t0 + 39.53 us. The calibration rows are run at t0, at
-  VDD 1.3 V (100 us ramp) and at the late end with the 4.75 MHz clock.
+  VDD 1.3 V (100 us ramp) and at the late end with the 4.75 MHz clock (1 us ramp; no row
+  runs the late end on the 100 us ramp, where VDD is still 1.834 V at the release at the
+  1.98 V corners).
 - PD (opabias_core): 1.8 V CMOS, high = power-down (the reference, its start-up and the
   DAC draw leakage only); on PD low the reference starts as from a supply ramp.
 - RANGE rises with DONE when the code ends at 0 or 127: the trim ran out of range (an
@@ -203,7 +205,8 @@ schematics). Not met: strobe_residue at one corner and ramp (ff_hot, 100 us ramp
 its recorded attempts; outside the signoff corners, the REXT mirror's cascode XPCD under
 50 mV at 6 of the 40 corners; the sizing record is of the bench before the buffer's bias
 moved to VBPR (see `signoff/pending` and the design notes); the CI run took 49.7 minutes
-against the architecture's 40 (on `signoff/pending`). The modes (tracking the trim while
+against the architecture's 40 (on `signoff/pending`). Not run by a row: the late end of
+the RST_N window on the 100 us ramp, and the drift away from tt. The modes (tracking the trim while
 the die heats, recalibration, a stored code, power-down of the whole IP from the
 core's PD input), the column side's findings (local ground, kick rows, the REXT mirror's
 compliance and cascode bias) and a second trimmed output for the pixel source followers

@@ -81,7 +81,9 @@ released just after a clock edge (the SAR's first edge then comes a cycle later)
 clock 5 % slow, DONE comes at t0 + 10.9 + 136 x 0.2105 = 39.53 us, inside the 40 us row.
 Simulated: the specification's rows release at t0 (both ramps), the project's rows at VDD
 1.3 V (100 us ramp) and at t0 + 10.9 us just after a clock edge with a 4.75 MHz clock
-(1 us ramp: the supply has settled by then on either ramp), at the five corners.
+(1 us ramp only), at the five corners. Not simulated by a row: the late end on the
+100 us ramp, where at the 1.98 V corners VDD is still 1.834 V at the release and reaches
+1.98 V 7.4 us later, during the search (the design review, G4).
 
 REXT and VREF: the trimmed current is VREF / REXT, so its accuracy includes REXT's
 tolerance (±0.1 %, in the yield record) and VREF's (taken as exact here). The
@@ -248,8 +250,8 @@ own bench with the pin, its noise from a `.noise` run (the sampled noise on its 
 gates), and compares the noiseless model with the whole circuit's own calibration (SAR in
 d_cosim) at that corner: the rows model_current and model_code above, and the project row
 model_current_at_code (the model's current at the transistors' own code, which neither
-search forces). In the same run the model's current lies within 0.0014 to 0.023 % of the
-transistors' at the five corners and its code equals theirs at each (codes 47, 100, 14, 99
+search forces). In the same run the model's current differs from the transistors' by
+0.0014 to 0.023 % at the five corners and its code equals theirs at each (codes 47, 100, 14, 99
 and 14 at tt, ss_cold, ss_hot, ff_cold and ff_hot). Not in the model: the reference's
 own settling after t0, the supply ramp during the search and the comparator's
 kick on REXT (no block bench gives a parameter for them); the model is compared at the
@@ -289,8 +291,9 @@ code held (the clean-clone CI run of commit aca5639, report of 2026-12-26 19:49 
 from 10.007 uA at 27 C it changes by -19.7 % at -40 C and +15.5 % at 85 C, 2816 ppm/C
 (table below; every column follows REXT). In the same run's sweep (12.5 C steps, read
 by straight lines between its points) the held code leaves the ±4 % window (9.6 to
-10.4 uA) at 41.2 C, 14.2 C above the trim, and at 12.7 C, 14.3 C below it: a die that
-warms or cools by about 14 C after calibration is outside the window. Recalibration on request (a new RST_N pulse) is the
+10.4 uA) at 41.2 C, 14.2 C above the trim, and at 12.7 C, 14.3 C below it: at tt a die
+that warms or cools by about 14 C after calibration is outside the window. The drift bench
+runs at tt only; the other corners' drift was not simulated. Recalibration on request (a new RST_N pulse) is the
 remedy, and a later version may add it as a port.
 
 <!-- table:drift begin -->

@@ -8,7 +8,7 @@ rows of `signoff/opabias.toml`.
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| D1 | untrimmed current centred too low | I0(tt) set to 10.5 uA in weak inversion (ref bench: i0_ua 7.35 to 14.33 uA, ic_mn1 at most 0.088 over the five corners; row ref_weak_inversion bounds it at 0.1); the spread bench prints I0, the current into REXT at the code where ITRIM is I0 and the implied code at the five corners (row spread_code: 8 to 119), and `make spread` records the 40 corners (docs/spread-record.md: I0 0.701 to 1.367 of tt, implied code 12 to 97); row trim_in_range bounds RANGE at 0; the RTL bench ends an always-high and an always-low comparator at 0 and 127 with RANGE | covered; the 30-seed trim at ss_cold and ff_cold (a design run in the plan) was not run |
+| D1 | untrimmed current centred too low | I0(tt) 10.30 uA in weak inversion (ref bench: i0_ua 7.21 to 14.07 uA, ic_mn1 at most 0.090 over the five corners; row ref_weak_inversion bounds it at 0.1); the spread bench prints I0, the current into REXT at the code where ITRIM is I0 and the implied code at the five corners (row spread_code: 8 to 119), and `make spread` records the 40 corners (docs/spread-record.md, run of d4e6cb9: I0 0.695 to 1.373 of tt, implied code 13 to 101); row trim_in_range bounds RANGE at 0; the RTL bench ends an always-high and an always-low comparator at 0 and 127 with RANGE | covered; the 30-seed trim at ss_cold and ff_cold (a design run in the plan) was not run |
 | D2 | headroom at ss_cold with regular PMOS diodes | every PMOS diode that stacks with NMOS is pfet_01v8_lvt; the op bench judges every MOS meant to be saturated at the trimmed code (row op_margin, at least 50 mV) at the five corners | covered: op_margin 61.9 mV (ss_hot) to 91.7 mV (tt) at the five corners on the extracted core (F2); over the 40 corners (`make spread`, design run) the REXT mirror's cascode XPCD is under 50 mV at 6 corners at 85 C (pending, spread:op_margin_40_corners) |
 | D3 | comparator kickback on REXT as an offset | INN through 100 kOhm and 5 pF; the comparator's input gates are sampled and held, so the strobe barely reaches either pin; row cmp_pin_vs_ideal (trip point with the pin against an ideal source, at most 0.5 mV) at the five corners; cal prints kick_mv | covered |
 | D4 | half-LSB centring had the wrong sense | HALF port on DAC, core and top, off in the search and on with DONE; row rtl_failures (final error in [-1/2, +1/2) LSB for every threshold); row dac_half (0.4 to 0.6 LSB); the trim bench prints err_lsb for each of its 30 samples | covered; the mean of err_lsb over the 30 samples is read off the trim run, not gated |
@@ -31,8 +31,10 @@ that shows it.
    buffer). Fixed: kick, ac and sinks drive VBP from opabias_ref at the same
    corner; the master still gets the trimmed ITRIM (an ideal 10 uA). The locked rows
    kickback_settling and phase_margin now judge that bias. Both resistor extremes are
-   in the five corners (ss_cold and ff_cold high, ss_hot and ff_hot low); the sizing
-   script that is to take them is not written yet (pending: sizing_script).
+   in the five corners (ss_cold and ff_cold high, ss_hot and ff_hot low), and in the
+   sizing script's 40. The buffer has since moved to the reference's own line VBPR, which
+   kick, ac and sinks take from opabias_ref; the sizing record is of the bench on VBP
+   (pending, sizing:record).
 2. **RST_N had no release window.** A power-on reset that released below 1.62 V would
    search on a starved trim path; one released late would end past 40 us. It held for
    the plan: the benches released exactly at t0 only. Fixed: the port's rule is release
@@ -40,7 +42,9 @@ that shows it.
    phase (SAR RTL header, README ports; the late end was t0 + 11 us until R4 below); the
    early end is the locked rows' own release, and the rows
    trimmed_current_late_release and calibration_time_late_release run cal with the
-   release at the late end just after a clock edge, both ramps, at the five corners.
+   release at the late end just after a clock edge, at the five corners. The window's
+   early end has since moved to VDD 1.3 V (F4), and the late-release rows run the 1 us
+   ramp only (R4).
 
 ## Review of the first landing
 
@@ -50,10 +54,10 @@ marked "(design run)".
 
 | id | finding | fix | test or run | state |
 |---|---|---|---|---|
-| R1 | the columns' current is outside the trim loop and unreported | sinks W=20 L=5 (100 um2) and REXT mirror W=96 L=6 (576 um2), its cascodes L=1 with a larger self-bias resistor, so its drain matches its diode side better (col_rext_err_pct at worst -0.56 % over the five corners, sinks bench, was -0.97 %) | cal prints icol0_ua..icol7_ua and icol_worst_pct at every corner and ramp (row column_current, within +-4 %); the trim bench prints them for each of its 30 samples (rows column_current_mismatch, each sample within +-4 %, and column_current_sigma, sigma/mean at most 0.015) | covered: column_current -0.63 to +0.45 % (five corners, both ramps); column_current_mismatch -1.98 to +2.03 % over the 30 samples, column_current_sigma 0.0073 |
-| R2 | strobe_residue judged on one ramp, 0.195 LSB at ff_hot with the 100 us ramp | every project row on the cal bench runs both ramps (the default-ramp runs are gone); cause found (the REXT mirror leaves saturation at code 64 while VDD still rises; on the extracted core the reference settles later); four recorded attempts (design notes) | row strobe_residue at both ramps, five corners | **unmet** at one run: 0.182 LSB at ff_hot, 100 us ramp, strobe 1; the other nine 0.034 to 0.137 LSB (was 0.069 to 0.264 LSB, five of ten over); three new recorded attempts in this issue (design notes, the reference redesigned); pending, with its best figure |
-| R3 | the DAC's steps only known without mismatch | mirror unit two lvt w=0.84 l=12 in series (1.05 % a unit); `mult` on every DAC cascode and switch | the trim bench's 128-code sweep of the core at each of its 30 samples (row dac_dnl_mismatch, each sample at most 0.45 LSB); the dac bench at the five corners (row dac_dnl) | covered: dac_dnl_mismatch 0.046 to 0.396 LSB over the 30 samples; dac_dnl at most 0.0008 LSB at the five corners |
-| R4 | the late end of the RST_N window left no room for the clock's phase | late end t0 + 10.9 us (RTL header, README); the late-release rows run with a clock edge 2 ns before the release | rows trimmed_current_late_release and calibration_time_late_release, both ramps, five corners | covered: released at t0 + 10.9 us just after a clock edge, now with the clock 5 % slow (4.75 MHz, F4), DONE at t0 + 39.53 us, trimmed current 9.978 to 10.016 uA (1 us ramp; the 100 us ramp read the same at each corner in a full design run) |
+| R1 | the columns' current is outside the trim loop and unreported | sinks W=20 L=5 (100 um2) and REXT mirror W=96 L=6 (576 um2), its cascodes L=1 with a larger self-bias resistor, so its drain matches its diode side better (col_rext_err_pct -0.43 to +0.14 % over the five corners, sinks bench) | cal prints icol0_ua..icol7_ua and icol_worst_pct at every corner and ramp (row column_current, within +-4 %); the trim bench prints them for each of its 30 samples (rows column_current_mismatch, each sample within +-4 %, and column_current_sigma, sigma/mean at most 0.015) | covered: column_current -0.35 to +0.31 % (five corners, both ramps); column_current_mismatch -2.33 to +2.29 % over the 30 samples, column_current_sigma 0.0087 |
+| R2 | strobe_residue judged on one ramp, 0.195 LSB at ff_hot with the 100 us ramp | every project row on the cal bench with RST_N at t0 runs both ramps (the late- and early-release rows one ramp each: R4, F4); cause found (the REXT mirror leaves saturation at code 64 while VDD still rises; on the extracted core the reference settles later); four recorded attempts (design notes) | row strobe_residue at both ramps, five corners | **unmet** at one run: 0.182 LSB at ff_hot, 100 us ramp, strobe 1; the other nine 0.034 to 0.137 LSB (was 0.069 to 0.264 LSB, five of ten over); three new recorded attempts in this issue (design notes, the reference redesigned); pending, with its best figure |
+| R3 | the DAC's steps only known without mismatch | mirror unit two lvt w=0.84 l=12 in series (1.05 % a unit); `mult` on every DAC cascode and switch | the trim bench's 128-code sweep of the core at each of its 30 samples (row dac_dnl_mismatch, each sample at most 0.45 LSB); the dac bench at the five corners (row dac_dnl) | covered: dac_dnl_mismatch 0.046 to 0.399 LSB over the 30 samples; dac_dnl at most 0.0008 LSB at the five corners |
+| R4 | the late end of the RST_N window left no room for the clock's phase | late end t0 + 10.9 us (RTL header, README); the late-release rows run with a clock edge 2 ns before the release | rows trimmed_current_late_release and calibration_time_late_release, 1 us ramp, five corners | covered on the 1 us ramp: released at t0 + 10.9 us just after a clock edge, now with the clock 5 % slow (4.75 MHz, F4), DONE at t0 + 39.53 us, trimmed current 9.978 to 10.016 uA; the 100 us ramp at the late end is not run by a row (at the 1.98 V corners VDD is still 1.834 V at that release: the design review, G4) |
 | R5 | the cal bench resolved no comparator decision | breakpoints every 0.2 ns from 10 ns before each strobe (now for 125.6 ns), checked in every run; the trip point found in the same run | row final_error (cal.final_err_lsb within +-0.65 LSB), both ramps, five corners | covered: final_err_lsb -0.38 to +0.28 LSB (the 0.2 ns windows now from 10 ns before each strobe's edge for 125.6 ns, checked over the first 100 ns after CLK rises; the trip trials stepped at 0.2 ns throughout) |
 | R6 | D1's spread bench and D2's op bench not built | both built | rows spread_code and op_margin; `make spread` | covered: spread_code 14 to 100 at the five corners (make spread: 13 to 101 over the 40); op_margin met, 61.9 to 91.7 mV (F2) |
 
